@@ -4,11 +4,16 @@ SHELL := bash
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all pdm pdm-rebuilt logic test signoff check demo curves clean
+.PHONY: all pdm pdm-rebuilt logic layout rules test signoff check demo curves clean
 
 all: logic
 
 -include rtl/logic.mk
+-include layout/layout.mk
+-include layout/rules.mk
+-include flow/flow.mk
+-include model/model.mk
+-include model/records.mk
 
 # Size the OTA by the potential distribution method
 pdm:
@@ -25,21 +30,22 @@ test: all pdm-rebuilt
 	$(TCLSH) tests/all.tcl
 
 # Run every sign-off configuration whole, then show what is still open
-signoff: all
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test layout rules signoff
 
 # Read the whole column once at tt and plot it
 demo: all
 	$(TCLSH) benches/demo.tcl
 
-# Measure the gain at every trim code at tt and plot it (about 8 minutes of one core)
-curves: demo
+# Measure the gain at every trim code at each corner on the extracted core and plot it
+# (about 20 minutes on five cores)
+curves: all layout
 	$(TCLSH) benches/curves.tcl
 
 clean:

@@ -1,24 +1,25 @@
 # Photodiode-to-output linearity bench
 source [file join [file dirname [file normalize [info script]]] .. tcl production.tcl]
 
-# Read five lit levels and a dark one in a shuffled order after a primer read
-set lights {0 1.8 0.45 2.25 0.9 1.35}
-set level_reads {1 2 3 4 5 6}
+# Read a dark level and five lit ones in a shuffled order after the primer
+set lights {1.8 0.45 2.25 0.9 1.35}
+set level_reads {0 1 2 3 4 5}
 
+# Take the photodiode at the settled instants of each measured read, which follows the primer
 set dir $env(SIGNOFF_DIR)
 set base [file join $dir chain_inl]
 set post {}
-for {set index 0} {$index <= [llength $lights]} {incr index} {
-    set start [column::read_start $index]
+foreach index $level_reads {
+    set start [column::read_start [expr {$index + 1}]]
     lappend post \
         [format "meas tran pdsig_%d find v(pd) at=%.6gn" $index \
-            [expr {($start + $column::shs_open * $column::clock - 1e-9) * 1e9}]] \
+            [expr {($start + $column::sig_settled * $column::clock - 1e-9) * 1e9}]] \
         [format "meas tran pdrst_%d find v(pd) at=%.6gn" $index \
-            [expr {($start + $column::shr_open * $column::clock - 1e-9) * 1e9}]]
+            [expr {($start + $column::rst_settled * $column::clock - 1e-9) * 1e9}]]
 }
 if {[catch {
     set reads [column::deck $base.sp -header $env(SIGNOFF_HEADER) -netlist $env(SIGNOFF_NETLIST) \
-        -code 8 -levels $lights -save {v(pd)} -post $post -extra {".option reltol=1e-3"}]
+        -code 8 -levels $lights -save {v(pd)} -post $post -extra {".option reltol=1e-3 xtrtol=7"}]
     set seconds [column::simulate $base.sp $base.log]
     set run [column::samples $base.log $reads]
     set names {}
@@ -28,7 +29,7 @@ if {[catch {
     puts stderr "chain_inl: $message"
     exit 1
 }
-puts [format "chain_inl: %d reads in %.1f s" $reads $seconds]
+puts [format "chain_inl: %d reads with the primer in %.1f s" $reads $seconds]
 
 # Transfer from the photodiode voltage drop to Vod
 set inputs {}

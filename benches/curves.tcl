@@ -1,49 +1,78 @@
-# Gain against trim code at tt
+# Gain against trim code at the corners
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl production.tcl]
+source [file join $here .. tcl corners.tcl]
 
 set root [file dirname $here]
+cd $root
 set dir [file join $root build curves]
 file mkdir $dir
+set corners $corners::names
 
-# Reuse the demo's tt header and cell netlist
-foreach name {header.spice cells.spice .spiceinit} {
-    if {![file exists [file join $root build demo $name]]} {
-        puts stderr "curves: build/demo/$name is missing, run make demo first"
+# Measure one corner: every code with a primer, a dark and a bright read
+if {[llength $argv] == 1} {
+    set corner [lindex $argv 0]
+    set folder [file join $dir $corner]
+    file mkdir $folder
+    corners::use $corner
+    set netlists [corners::context $corner]
+    set context [dict create dir $folder tag curve \
+        header [dict get $netlists header] netlist [dict get $netlists netlist]]
+    set channel [open [file join $dir $corner.dat] w]
+    for {set code 0} {$code < 16} {incr code} {
+        set gain [production::gain_at $context $code]
+        puts $channel "$code $gain"
+        flush $channel
+        puts [format "code %2d  gain %.5f  error %+.3f %%" $code $gain [measure::gain_error_pct $gain]]
+    }
+    close $channel
+    exit 0
+}
+
+# Take each corner's header and cell netlist (extracted core) from signoff, one corner at a
+# time, and measure the corners in parallel
+set children {}
+foreach corner $corners {
+    if {[catch {corners::prepare $corner} message]} {
+        puts stderr "curves: $message"
         exit 1
     }
+    puts "curves: measuring $corner (log in [file join $dir $corner.log])"
+    lappend children $corner [open |[list [info nameofexecutable] [info script] $corner 2>@1] r]
 }
-set env(SPICE_USERINIT_DIR) [file join $root build demo]
-set context [dict create dir $dir tag curve \
-    header [file join $root build demo header.spice] \
-    netlist [file join $root build demo cells.spice]]
 
-# Measure every code, two reads each
-set rows {}
-for {set code 0} {$code < 16} {incr code} {
-    set gain [production::gain_at $context $code]
-    lappend rows $code $gain
-    puts [format "code %2d  gain %.5f  error %+.3f %%" $code $gain [measure::gain_error_pct $gain]]
+# Keep each corner's output in its log
+set failed 0
+foreach {corner channel} $children {
+    set text [read $channel]
+    set log [open [file join $dir $corner.log] w]
+    puts -nonewline $log $text
+    close $log
+    if {[catch {close $channel} message]} {
+        puts stderr "curves: $corner failed: $message"
+        set failed 1
+    }
 }
+if {$failed} { exit 1 }
 
 # Plot the transfer with the limits of the trim span
-set data [file join $dir gain.dat]
-set channel [open $data w]
-foreach {code gain} $rows { puts $channel "$code $gain" }
-close $channel
+set plot {}
+foreach corner $corners {
+    lappend plot "'[file join $dir $corner.dat]' using 1:((\$2 / 2.0 - 1.0) * 100.0) with linespoints title '$corner'"
+}
 set png [file join $root doc gain_vs_code.png]
 set script [file join $dir gain.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 640,420"
+puts $channel "set terminal pngcairo size 640,420 font ',9' noenhanced"
 puts $channel "set output '$png'"
-puts $channel "set title 'Column gain against trim code at tt (schematic, make curves)'"
+puts $channel "set title 'Column gain against trim code (extracted core, make curves)'"
 puts $channel "set xlabel 'code'"
-puts $channel "set ylabel 'gain'"
+puts $channel "set ylabel 'gain error against 2.000 (%)'"
 puts $channel "set grid"
 puts $channel "set key top right"
-puts $channel "plot '$data' using 1:2 with linespoints title 'measured',\
-    2.06 with lines dashtype 2 title '+3 %', 1.94 with lines dashtype 2 title '-3 %',\
-    2.0 with lines title 'nominal'"
+puts $channel "plot [join $plot ,],\
+    3 with lines dashtype 2 lc rgb 'gray' title '+/-3 %', -3 with lines dashtype 2 lc rgb 'gray' notitle,\
+    0 with lines lc rgb 'black' notitle"
 close $channel
 exec gnuplot $script
 puts "curves: wrote $png"

@@ -8,16 +8,26 @@ set trim_context [dict merge $common [dict create tag trim supply 3.3 logic 1.2 
 set hold_context [dict merge $common [dict create tag hold \
     supply $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]]
 
+set at_trim [expr {abs($env(SIGNOFF_VDD) - 3.3) < 1e-9 && abs($env(SIGNOFF_TEMP) - 27) < 1e-9}]
+
 if {[catch {
     set trimmed [production::trim $trim_context]
     set code [dict get $trimmed code]
 
-    # Hold the code at the corner's supply and temperature, on the same die
-    set gain [production::gain_at $hold_context $code]
+    # Hold the code at the corner's supply and temperature, on the same die. At 3.3 V and
+    # 27 C that run is the trim's own run at the code, so it is not repeated.
+    if {$at_trim} {
+        set gain [dict get $trimmed gain]
+        dict set production::last hold,$code [dict get $production::last trim,$code]
+        set hold_log trim_code$code.log
+    } else {
+        set gain [production::gain_at $hold_context $code]
+        set hold_log hold_code$code.log
+    }
     set trim_drawn [production::drawn_values \
         [file join $env(SIGNOFF_DIR) trim_code$code.log] trim]
-    set hold_drawn [production::drawn_values \
-        [file join $env(SIGNOFF_DIR) hold_code$code.log] hold]
+    set hold_drawn [production::drawn_values [file join $env(SIGNOFF_DIR) $hold_log] \
+        [expr {$at_trim ? "trim" : "hold"}]]
 } message]} {
     puts stderr "gain: $message"
     exit 1
@@ -27,7 +37,7 @@ if {[catch {
 set same 1
 foreach {name expression} $production::drawn {
     set in_trim [dict get $trim_drawn drawn_${name}_trim]
-    set in_hold [dict get $hold_drawn drawn_${name}_hold]
+    set in_hold [dict get $hold_drawn drawn_${name}_[expr {$at_trim ? "trim" : "hold"}]]
     puts [format "drawn_%s_trim = %.9g" $name $in_trim]
     puts [format "drawn_%s_hold = %.9g" $name $in_hold]
     if {$in_trim != $in_hold} { set same 0 }
@@ -36,6 +46,15 @@ if {!$same} {
     puts stderr "gain: the trim and hold runs drew different dies"
     exit 1
 }
+
+# Print the dark-level offset of the die and the column settling of its runs
+set hold [dict get $production::last hold,$code]
+set settle_mv 0.0
+dict for {key run} $production::last {
+    set settle_mv [expr {max($settle_mv, [dict get $run settle_mv])}]
+}
+puts [format "offset_mv = %.3f" [dict get $hold offset_mv]]
+puts [format "settle_diff_mv = %.4f" $settle_mv]
 
 puts "trim_code = $code"
 puts "held_code = $code"

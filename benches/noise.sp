@@ -1,6 +1,5 @@
 * Read noise of the column, input-referred
 .option sparse
-.include $ROOT/cells/cds_core.spice
 .include $ROOT/cells/cds_stage.spice
 .include $ROOT/benches/photodiode.spice
 
@@ -29,7 +28,7 @@ xcarray col 0 cap_cmim w=36.46u l=36.46u
 xvref vocm vlo vhi vdd 0 vref
 
 * CDS stage at code 8, shr and clr open
-xstage col outp outn shs shs_b 0 vdd 0 vdd az az_b pre pre_b amp amp_b
+xstage col outp outn shs shs_b 0 vdd 0 vdd az az_b az pre pre_b amp amp_b
 + 0 0 0 vdd vdd vdd vdd 0 vocm vhi vlo iref vbn_col vbnc_col vdd 0 cds_stage
 
 * ADC input, 0.5 pF per side
@@ -58,7 +57,8 @@ rdchold xstage.vlo_held vlo 1e9 noisy=0
 
 * probes, noiseless
 * Differential voltage on the two Cf as the preset and auto-zero leave it.
-bcfdiff cfdiff 0 v = v(xstage.xcore.xcfb.fp) - v(xstage.inn) - v(xstage.xcore.xcfa.fp) + v(xstage.inp)
+* The extracted core is flat, so its inner nets carry their schematic path joined by underscores.
+bcfdiff cfdiff 0 v = v(xstage.xcore.xcfb_fp) - v(xstage.inn) - v(xstage.xcore.xcfa_fp) + v(xstage.inp)
 btemp tkelvin 0 v = temper + 273.15
 
 * noise check fixtures, an on tgate into a Cs and an rhigh into 1 pF
@@ -77,8 +77,8 @@ echo ngspice has no periodic noise analysis and its devices are silent in transi
 * The small switch nodes keep about a tenth of a sample's power in the top decade, so a run stops above a quarter.
 set fstart = 1e3
 set fstop = 1e9
-* shs opens at clock 12 and shr at clock 34 of 40 ns
-set tpair = 8.8e-7
+* shs opens at the end of clock 15 and shr at the end of clock 34, of 40 ns
+set tpair = 7.6e-7
 
 * operating point, Cs and temperature in the signal sample state
 op
@@ -156,14 +156,14 @@ let total = onoise_spectrum^2
 
 * group the device spectra
 let follower = onoise_n.xpix.xsf.nsg13_hv_nmos^2 + onoise_n.xpix.xsel.nsg13_hv_nmos^2 + onoise_n.xpix.xrst.nsg13_hv_pmos^2 + onoise_n.xsink.xm1.nsg13_hv_nmos^2 + onoise_n.xsink.xm2.nsg13_hv_nmos^2 + onoise_r.xcarray.r1^2
-* The bias reference (xmb0, xmn1, xmp0) reaches the Cs samples only through the sink, so it counts with the sink bias.
-let sinkbias = onoise_n.xstage.xcore.xbias.xmb0.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xbias.xmn1.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xbias.xmp0.nsg13_hv_pmos^2 + onoise_n.xstage.xcore.xbias.xmcolx.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xbias.xmcolb.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xbias.xmcolc.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xbias.xmp5.nsg13_hv_pmos^2 + onoise_n.xstage.xcore.xbias.xmp6.nsg13_hv_pmos^2 + onoise_n.xstage.xcore.xbias.xrcol.nr1^2
+* The devices of the drawn core keep no names after extraction, so its bias
+* generator counts with the rest, as the sampling reference does.
 * The az gates join the Cs top plate to the buffer, so they count as sampling switches.
 let switch = onoise_n.xstage.xshs.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xshs.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xcs_sig.r1^2 + onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2
 let buffer = onoise_n.xstage.xref.xmf.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmsrc.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmref.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xrref.nr1^2 + onoise_r.xstage.xref.xcd.r1^2 + onoise_n.xstage.xrcomp.nr1^2 + onoise_r.xstage.xccomp.r1^2
 * The photodiode's shot noise is signal noise, not read noise.
 let diode = onoise_d.xpd.dj^2
-let rest = total - follower - sinkbias - switch - diode
+let rest = total - follower - switch - diode
 
 * Weight with the double-sampling high-pass 2 sin^2(pi f tpair), replaced by its mean above 1/(4 tpair).
 * Both Cs sample the same buffer output, so its noise takes the same weight.
@@ -172,8 +172,7 @@ let weight = low * 2 * sin(pi * f * $tpair)^2 + (1 - low)
 let top = f gt $fstop / 10
 let cumtotal = integ(total * weight)
 let cumtop = integ(total * weight * top)
-let cumpixel = integ((follower + sinkbias) * weight)
-let cumsinkbias = integ(sinkbias * weight)
+let cumpixel = integ(follower * weight)
 let cumswitch = integ(switch * weight)
 let cumdiode = integ(diode * weight)
 let cumrest = integ(rest * weight)
@@ -182,32 +181,30 @@ let last = length(f) - 1
 let ptotal = cumtotal[last]
 let ptop = cumtop[last]
 let ppixel = cumpixel[last]
-let psinkbias = cumsinkbias[last]
 let pswitch = cumswitch[last]
 let pdiode = cumdiode[last]
 let prest = cumrest[last]
 let pbuffer = cumbuffer[last]
 let ok = 0
-let ok = (prest ge 0) & (pdiode ge 0) & (pswitch gt 0) & (psinkbias gt 0) & (ppixel gt 0) & (pbuffer gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
+let ok = (prest ge 0) & (pdiode ge 0) & (pswitch gt 0) & (ppixel gt 0) & (pbuffer gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
 if ok < 1
   echo noise: the signal sample spectrum misses a device group or is not rolled off at $fstop Hz
   quit 1
 end
 
-* noise_pixel is the follower, the sink and the sink bias at the column line, in two samples.
+* noise_pixel is the follower and the sink at the column line, in two samples.
 let pixel = 1e6 * sqrt(2 * ppixel)
-let sinkb = 1e6 * sqrt(2 * psinkbias)
 let switchuv = 1e6 * sqrt(2 * pswitch)
 let diodeuv = 1e6 * sqrt(2 * pdiode)
-* The reference buffer's noise is part of the rest, and so of noise_az.
+* The reference buffer's noise and that of the core's bias are part of the rest, and so of noise_az.
 let azsample = 1e6 * sqrt(2 * prest)
 let bufferuv = 1e6 * sqrt(2 * pbuffer)
 set pixel = "$&pixel"
 set azsample = "$&azsample"
-echo signal and reset samples: follower and sink with its bias $&pixel uV of which the sink bias $&sinkb uV
+echo signal and reset samples: follower and sink $&pixel uV
 echo signal and reset samples: sampling switches $&switchuv uV against $ktc uV from kT/Cs
 echo signal and reset samples: photodiode shot noise $&diodeuv uV left out
-echo signal and reset samples: reference buffer and the rest $&azsample uV of which the buffer $&bufferuv uV
+echo signal and reset samples: reference buffer, core bias and the rest $&azsample uV of which the buffer $&bufferuv uV
 
 * Cf voltage difference as az and pre open
 alterparam state=2
@@ -233,11 +230,8 @@ let total = onoise_spectrum^2
 let reference = onoise_n.xvref.xr1.nr1^2 + onoise_n.xvref.xr2.nr1^2 + onoise_n.xvref.xr3.nr1^2 + onoise_n.xvref.xr4.nr1^2 + onoise_r.xvref.xcd_hi.r1^2 + onoise_r.xvref.xcd_cm.r1^2 + onoise_r.xvref.xcd_lo.r1^2
 let switchaz = onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n.xp.nsg13_hv_pmos^2
 let switchaz = switchaz + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n2.xp.nsg13_hv_pmos^2
-let switchpre = onoise_n.xstage.xcore.xcfa.xsw_pre.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfa.xsw_pre.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xcore.xcfb.xsw_pre.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfb.xsw_pre.xp.nsg13_hv_pmos^2
-let switchcode = onoise_n.xstage.xcore.xcfa.xsw_code3.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfa.xsw_code3.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xcore.xcfb.xsw_code3.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfb.xsw_code3.xp.nsg13_hv_pmos^2
-let switchoffa = onoise_n.xstage.xcore.xcfa.xoff0.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfa.xoff1.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfa.xoff2.nsg13_hv_nmos^2
-let switchoffb = onoise_n.xstage.xcore.xcfb.xoff0.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfb.xoff1.nsg13_hv_nmos^2 + onoise_n.xstage.xcore.xcfb.xoff2.nsg13_hv_nmos^2
-let switch = switchaz + switchpre + switchcode + switchoffa + switchoffb
+* The pre, code and pull-down switches of Cf lie in the drawn core and count with the rest.
+let switch = switchaz
 let rest = total - reference - switch
 let top = f gt $fstop / 10
 let cumtotal = integ(total)
@@ -262,13 +256,14 @@ end
 * The Cf voltage difference reaches Vod with gain 1, so it is halved to refer it to the column line.
 * noise_vref is the vref taps' share of that sample.
 let vrefuv = 1e6 * sqrt(preference) / 2
-* noise_cf_clear is the kT/C that the az and pre switches leave on Cf, since the preset replaces the charge left at clr.
+* noise_cf_clear is the kT/C that the az switches leave on Cf, since the preset replaces the charge left at clr.
+* The pre switches of the drawn core count in noise_az.
 let cfclear = 1e6 * sqrt(pswitch) / 2
 let azopen = 1e6 * sqrt(prest) / 2
 set vrefuv = "$&vrefuv"
 set cfclear = "$&cfclear"
 set azopen = "$&azopen"
-echo auto-zero opening: vref $&vrefuv uV and Cf switches $&cfclear uV and buffer and the rest $&azopen uV
+echo auto-zero opening: vref $&vrefuv uV and az switches $&cfclear uV and buffer, core and the rest $&azopen uV
 
 * noise_az is the sampling reference noise in both Cs samples, which refers 1:1, and the rest of the Cf sample, which refers at Cf/Cs.
 let parts = vector(2) * 0 - 1

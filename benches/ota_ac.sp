@@ -4,12 +4,14 @@
 iref vdd iref 10u
 rref vdd iref 10meg
 vdd vdd 0 {vdd}
-vocm vocm 0 {vdd/2}
+
+* preset references, so the output range follows the corner's Vpre
+xvref vocm vlo vhi vdd 0 vref
 
 * OTA, CMFB and bias
-xbias iref vbn vbnc vbpc vtail vcmfb_tail vbn_col vbnc_col vdd 0 bias_gen
+xbias iref vbn vbnc vbpc vtail vcmfb_tail vbn_col vbnc_col vbp vdd 0 bias_gen
 xota ginp ginn outp outn gcmfb vtail vbnc vbpc vbn vdd 0 ota
-xcmfb outp outn vocm vcmfb vcmfb_tail vdd 0 cmfb
+xcmfb outp outn vocm vcmfb vcmfb_tail vbp vdd 0 cmfb
 
 * differential probe at the OTA inputs, common-mode probe in the vcmfb line
 vprobep ginp inp dc 0 ac 0
@@ -45,22 +47,42 @@ rplate plate vocm 1e9
 
 .control
 set num_threads=1
-let vodlist = vector(3) - 1
-let gains = vector(3)
-let pmdiff = vector(3)
-let pmcm = vector(3)
+
+let points = 7
+let gains = vector(7)
+let pmdiff = vector(7)
+let pmcm = vector(7)
+let lowa = vector(7)
+let lowb = vector(7)
 let k = 0
-foreach vod -1 0 1
-  alter voffa dc = -$vod / 2
-  alter voffb dc = $vod / 2
+
+* output range of the corner: -Vpre to 2.0 V - Vpre, plus 0.1 V each side for a 3 sigma offset
+op
+set pfirst = $curplot
+setplot const
+let vpre = {$pfirst}.vhi - {$pfirst}.vlo
+let vodlow = -vpre - 0.1
+let vodhigh = 2.0 - vpre + 0.1
+echo ota_ac: Vpre $&vpre V, Vod swept from $&vodlow to $&vodhigh V
+while k < points
+  let vodset = vodlow + (vodhigh - vodlow) * k / (points - 1)
+  let halfneg = -vodset / 2
+  let halfpos = vodset / 2
+  alter voffa dc = $&halfneg
+  alter voffb dc = $&halfpos
   op
   let vodop = v(outp) - v(outn)
   let cmop = (v(outp) + v(outn)) / 2
+  let vsrc = v(vdd)
+  let heada = vsrc - max(v(xota.an), v(xota.ap))
+  let headb = min(v(xota.bn), v(xota.bp))
+  let nodea = (v(xota.an) + v(xota.ap)) / 2
+  let nodeb = (v(xota.bn) + v(xota.bp)) / 2
   set pop = $curplot
 
   * reject an operating point that missed its Vod
-  if abs(vodop - $vod) > 0.02
-    echo ota_ac: operating point missed Vod = $vod V
+  if abs(vodop - vodset) > 0.02
+    echo ota_ac: operating point missed Vod = $&vodset V
     quit 1
   end
 
@@ -82,7 +104,7 @@ foreach vod -1 0 1
   alter iproben acmag = 0.5
   ac dec 20 1 10g
   let iy = i(vprobep) - i(vproben)
-  let tid = -iy / (1 - iy)
+  let tid = iy / (1 - iy)
   set pid = $curplot
   alter iprobep acmag = 0
   alter iproben acmag = 0
@@ -98,7 +120,7 @@ foreach vod -1 0 1
   alter iprobec acmag = 1
   ac dec 20 1 10g
   let iyc = i(vprobec)
-  let tic = -iyc / (1 - iyc)
+  let tic = iyc / (1 - iyc)
   alter iprobec acmag = 0
 
   * combine the two injections of each loop
@@ -108,12 +130,20 @@ foreach vod -1 0 1
   let aota = {$pvd}.aota
   let vodop = {$pop}.vodop
   let cmop = {$pop}.cmop
+  let nodea = {$pop}.nodea
+  let nodeb = {$pop}.nodeb
+  let heada = {$pop}.heada
+  let headb = {$pop}.headb
   let tdm = (tvd * tid - 1) / (tvd + tid + 2)
   let tcm = (tvc * tic - 1) / (tvc + tic + 2)
   let tdmmag = mag(tdm)
   let tcmmag = mag(tcm)
-  let tdmph = 180 / pi * cph(tdm)
-  let tcmph = 180 / pi * cph(tcm)
+  * Wrap each loop phase into (-360, 0] degrees, so that the margin does not carry
+  * the turns that the low-frequency DC paths add, and a positive loop fails
+  let tdmph = 180 / pi * ph(tdm)
+  let tcmph = 180 / pi * ph(tcm)
+  let tdmph = tdmph - 360 * (tdmph gt 0)
+  let tcmph = tcmph - 360 * (tcmph gt 0)
   let adb = db(aota)
 
   * measure, with a sentinel that a failed measure leaves in place
@@ -124,19 +154,27 @@ foreach vod -1 0 1
   meas ac phd find tdmph when tdmmag=1
   meas ac phc find tcmph when tcmmag=1
   if gdb < -1e8 | phd < -1e8 | phc < -1e8
-    echo ota_ac: a measure failed at Vod = $vod
+    echo ota_ac: a measure failed at Vod = $&vodset
     quit 1
   end
   let gains[k] = gdb
   let pmdiff[k] = 180 + phd
   let pmcm[k] = 180 + phc
-  echo Vod $&vodop V, output common mode $&cmop V: gain $&gdb dB, differential phase $&phd deg, common-mode phase $&phc deg
+  let lowa[k] = heada
+  let lowb[k] = headb
+  echo Vod $&vodop V, output common mode $&cmop V, A $&nodea V, B $&nodeb V: gain $&gdb dB, differential phase $&phd deg, common-mode phase $&phc deg
   let k = k + 1
 end
 
 let gmin = vecmin(gains)
 let pdmin = vecmin(pmdiff)
 let pcmin = vecmin(pmcm)
+let amin = vecmin(lowa)
+let bmin = vecmin(lowb)
+echo vod_low_v = $&vodlow
+echo vod_high_v = $&vodhigh
+echo node_a_drop_min_v = $&amin
+echo node_b_min_v = $&bmin
 echo gain_db = $&gmin
 echo pm_diff_deg = $&pdmin
 echo pm_cm_deg = $&pcmin

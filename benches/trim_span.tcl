@@ -12,6 +12,13 @@ if {[catch {
     exit 1
 }
 
+# Print the column settling of both runs
+set settle_mv 0.0
+dict for {key run} $production::last {
+    set settle_mv [expr {max($settle_mv, [dict get $run settle_mv])}]
+}
+puts [format "settle_diff_mv = %.4f" $settle_mv]
+
 puts [format "gain_code0 = %.6f" $gain_low_cf]
 puts [format "gain_code15 = %.6f" $gain_high_cf]
 puts [format "up_pct = %.4f" [measure::gain_error_pct $gain_low_cf]]

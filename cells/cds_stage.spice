@@ -1,5 +1,5 @@
 * CDS stage of gain 2
-.subckt cds_stage col outp outn shs shs_b shr shr_b clr clr_b az az_b pre pre_b amp amp_b
+.subckt cds_stage col outp outn shs shs_b shr shr_b clr clr_b az az_b az_comp pre pre_b amp amp_b
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b vocm vhi vlo iref vbn_col vbnc_col vdd vss
 
 * sampling switches from the column line
@@ -36,9 +36,12 @@ xref vlo_held vsample vdd vss ref_buffer
 * 2.2 pF stepped by az returns 7.3 pC, and 5 kohm spreads it over 11 ns so that it meets the kick and
 * not the az switches, which open at the same edge.
 xccomp vsample comp cap_cmim w=38.2u l=38.2u
-xrcomp comp az vss rppd w=1u l=19u
+* az_comp comes from its own driver, so that the RC does not slow the az switches.
+xrcomp comp az_comp vss rppd w=1u l=19u
 
-xcore inp inn outp outn vocm vhi vlo iref vbn_col vbnc_col clr clr_b pre pre_b amp amp_b
+* The Cf far plates join the OTA outputs here, outside the drawn core, and the CMFB output
+* joins the folding-source gates.
+xcore inp inn outp outn outp outn vcmfb vcmfb vocm vhi vlo iref vbn_col vbnc_col clr clr_b pre pre_b amp amp_b
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b vdd vss cds_core
 
 * estimated plate and wiring capacitance until the core is extracted

@@ -2,9 +2,13 @@
 .subckt cf_trim in out vpre clr clr_b pre pre_b amp amp_b code0 code1 code2 code3 code0_b code1_b code2_b code3_b vdd vss
 
 * fixed part, top plate on the summing node
-* 25.255 um square: 1.5 fF/um2 x 637.8 um2 plus 40 aF/um x 101 um of perimeter gives Cf0 = 0.961 pF,
-* which makes the least rise and the least fall of the gain over the four corners equal
-xcf0 in fp cap_cmim w=25.255u l=25.255u
+* Cf0 = 0.961 pF makes the least rise and the least fall of the gain over the four corners equal.
+* It is four equal pieces so that both sides share one common-centroid array. Four 12.60 um squares
+* (1.5 fF/um2 x 158.8 um2 plus 40 aF/um x 50.4 um each) give 0.9606 pF, 0.015 % under one 25.255 um square.
+xcf0_0 in fp cap_cmim w=12.60u l=12.60u
+xcf0_1 in fp cap_cmim w=12.60u l=12.60u
+xcf0_2 in fp cap_cmim w=12.60u l=12.60u
+xcf0_3 in fp cap_cmim w=12.60u l=12.60u
 
 * far plate to the output (clr, amp) or to the preset reference (pre)
 * Two gates for clr: Cf must empty within one clock, through clr and the az switch in series.

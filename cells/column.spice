@@ -2,21 +2,30 @@
 .subckt column pd clk rst_n start code_load code_in0 code_in1 code_in2 code_in3 iref col outp outn vdd vddd vss
 
 * pixel and column sink
-xpix pd rst_pix_b sel col vdd vss pixel_3t
+xpix pd rst_row sel col vdd vss pixel_3t
 xsink col vbn_col vbnc_col vss col_sink
 
 * references
 xvref vocm vlo vhi vdd vss vref
 
 * CDS stage
-xstage col outp outn shs shs_b shr shr_b clr clr_b az az_b pre pre_b amp amp_b
+xstage col outp outn shs shs_b shr shr_b clr clr_b az az_b az_comp pre pre_b amp amp_b
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b vocm vhi vlo iref vbn_col vbnc_col vdd vss cds_stage
 
 * level shifters and switch drivers
 xdsel sel_l sel sel_b vddd vdd vss phase_driver
 xdrst rst_pix_l rst_pix rst_pix_b vddd vdd vss phase_driver
+* reset row line, about 5 kohm and 1 pF
+* The rising edge (about 5 ns) turns the reset PMOS off gradually, so that its channel charge
+* drains to vdd and does not lift the photodiode above vdd, where its junction to the n-well
+* leaks. 20 kohm did that too, but its falling edge left a bright photodiode short of a full
+* reset at ss and 85 C.
+xrrow rst_pix_b rst_row vss rppd w=1u l=19u
+xcrow rst_row vss cap_cmim w=25.76u l=25.76u
 xdclr clr_l clr clr_b vddd vdd vss phase_driver
 xdaz az_l az az_b vddd vdd vss phase_driver
+* own driver for the clear-kick compensation, off the az switch gates
+xdcomp az_l az_comp az_comp_b vddd vdd vss phase_driver
 xdpre pre_l pre pre_b vddd vdd vss phase_driver
 xdshs shs_l shs shs_b vddd vdd vss phase_driver
 xdshr shr_l shr shr_b vddd vdd vss phase_driver

@@ -2,9 +2,10 @@
 .subckt ota inp inn outp outn vcmfb vtail vbnc vbpc vbn vdd vss
 
 * input pair, 15 uA each at 165 mV overdrive, inp folds into the outn branch
-xm1 an inp tail vss sg13_hv_nmos w={ota_w_m1} l=0.5u
-xm2 ap inn tail vss sg13_hv_nmos w={ota_w_m1} l=0.5u
-* tail, 30 uA with node C at 0.73 V
+* L of 2 um for gate area: the sampling does not store the offset, so the pair sets the column spread
+xm1 an inp tail vss sg13_hv_nmos w={ota_w_m1} l=2u
+xm2 ap inn tail vss sg13_hv_nmos w={ota_w_m1} l=2u
+* tail, 30 uA with node C at 0.72 V
 xm3 tail vtail vss vss sg13_hv_nmos w={ota_w_m3} l=2u ng=4
 
 * folding sources, 45 uA each with node A 0.5 V under vdd

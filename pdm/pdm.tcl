@@ -17,15 +17,25 @@ namespace eval pdm {
     variable outLow 1.0
     variable outHigh 2.0
 
-    # The CMFB pair runs below the usual overdrive to leave headroom for
-    # its tails when an output sits 0.6 V under vocm at 3.0 V.
-    variable cmfbOverdrive 0.10
+    # The CMFB pairs and their tails run below the usual overdrive to leave
+    # headroom for the tails when an output sits 0.6 V under vocm at 3.0 V.
+    variable cmfbOverdrive 0.06
+    variable cmfbTailOverdrive 0.08
+    # Both CMFB inputs are shifted up by 1 uA through rhigh, so that the pair
+    # sources, and with them the tails, sit higher at the bottom of the swing.
+    variable cmfbShift 0.2
+    variable cmfbShiftCurrent 1e-6
 
     # Column sink: its cascode source held at 0.2 V, both devices at low
     # overdrive, so the column can fall to 0.45 V.
     variable colMid 0.2
     variable colOverdrive 0.10
     variable colDrain 1.0
+    variable colCurrent 24e-6
+
+    # Input pair length: 2 um gives eight times the gate area of 0.5 um at the same
+    # overdrive, for the column offset that the sampling no longer stores
+    variable pairLength 2u
 
     # Width range of every sweep
     variable wMin 0.5e-6
@@ -34,7 +44,7 @@ namespace eval pdm {
 
     # Reference current and the bias branch currents
     variable iref 10e-6
-    variable branch [dict create pref 4e-6 vbpc 3e-6 vbnc 3e-6 vbn 4e-6 vtail 3e-6 vcmfb_tail 2e-6 vbn_col 2e-6 vbnc_col 1.5e-6]
+    variable branch [dict create pref 4e-6 vbpc 3e-6 vbnc 3e-6 vbn 4e-6 vtail 3e-6 vcmfb_tail 2e-6 vbn_col 8e-6 vbnc_col 1.5e-6]
 
     variable sizes [dict create]
     variable order {}
@@ -292,9 +302,14 @@ proc pdm::run {} {
     variable overdrive
     variable vdsMin
     variable cmfbOverdrive
+    variable cmfbTailOverdrive
+    variable cmfbShift
+    variable cmfbShiftCurrent
+    variable pairLength
     variable colMid
     variable colOverdrive
     variable colDrain
+    variable colCurrent
     variable iref
     variable branch
     variable sizes
@@ -311,7 +326,7 @@ proc pdm::run {} {
     puts "pdm: A = $a V, B = $b V, vocm = $vocm V at vdd = $vdd V"
 
     # tail node C under the input pair's body bias
-    set c [tail_node M1 0.5u $a $vocm $ov]
+    set c [tail_node M1 $pairLength $a $vocm $ov]
     if {$c < $vdsMin} {
         error "pdm: tail node C = [format %.3f $c] V leaves M3 below [format %.3f $vdsMin] V"
     }
@@ -341,20 +356,22 @@ proc pdm::run {} {
     # input branch
     set w3 [size M3 n 2u 4 30e-6 0 $vtail $c]
     keep ota_w_m3 $w3 "M3 30 uA at C"
-    set w1 [size M1 n 0.5u 1 15e-6 $c $vocm $a]
+    set w1 [size M1 n $pairLength 1 15e-6 $c $vocm $a]
     keep ota_w_m1 $w1 "M1/M2 15 uA, gate at vocm, source at C"
 
     # CMFB: diode loads at vcmfb, pairs at a lower overdrive, tails at node E
     set w12 [size M12 p 1u 4 22.5e-6 $vdd $vcmfb $vcmfb]
     keep cmfb_w_m12 $w12 "M12/M13 diodes, 22.5 uA at vcmfb"
-    set e [tail_node M14 1u $vcmfb $vocm $cmfbOverdrive]
+    set vsense [expr {$vocm + $cmfbShift}]
+    set e [tail_node M14 0.5u $vcmfb $vsense $cmfbOverdrive]
     puts "pdm: E = [format %.3f $e] V"
     set vth [thresholds [list [list m18 n 2u $e 0]]]
-    set vcmfbTail [expr {[dict get $vth m18] + $ov}]
-    set w18 [size M18 n 2u 2 11.25e-6 0 $vcmfbTail $e]
+    set vcmfbTail [expr {[dict get $vth m18] + $cmfbTailOverdrive}]
+    set w18 [size M18 n 2u 4 11.25e-6 0 $vcmfbTail $e]
     keep cmfb_w_m18 $w18 "M18-M21 split tails, 11.25 uA at E"
-    set w14 [size M14 n 1u 2 11.25e-6 $e $vocm $vcmfb]
+    set w14 [size M14 n 0.5u 2 11.25e-6 $e $vsense $vcmfb]
     keep cmfb_w_m14 $w14 "M14-M17 pairs, 11.25 uA, source at E"
+    keep cmfb_l_rshift [rhigh_length rshift [expr {$cmfbShift / $cmfbShiftCurrent}]] "rhigh of the input level shift"
 
     # degeneration: the pair steers fully at 1.5 times the 0.6 V it must follow
     set rdeg [expr {2.0 * 1.5 * 0.6 / 22.5e-6}]
@@ -382,11 +399,12 @@ proc pdm::run {} {
         keep bias_w_$device [size $label p 4u $ng [dict get $branch $output] $vdd $vsg0 $drain] "copy to $output"
     }
 
-    # replicas of M6 and M8 whose sources rhigh holds at A and B
+    # replicas of M6 and M8 on triode devices that share their gates, so that the
+    # sources sit at A and B by MOS ratios rather than by a resistor that drifts
     keep bias_w_mbpc [size MBPC p 1u 1 [dict get $branch vbpc] $a $vbpc $vbpc {} 0 vdd] "M6 replica diode"
-    keep bias_l_rbpc [rhigh_length rbpc [expr {($vdd - $a) / [dict get $branch vbpc]}]] "vdd to A"
+    keep bias_w_mbpt [size MBPT p 4u 1 [dict get $branch vbpc] $vdd $vbpc $a] "triode, vdd to A"
     keep bias_w_mbnc [size MBNC n 1u 1 [dict get $branch vbnc] $b $vbnc $vbnc] "M8 replica diode"
-    keep bias_l_rbnc [rhigh_length rbnc [expr {$b / [dict get $branch vbnc]}]] "B to vss"
+    keep bias_w_mbnt [size MBNT n 8u 1 [dict get $branch vbnc] 0 $vbnc $b] "triode, B to vss"
 
     # high-swing replica of M10 and M8 for vbn, diodes for vtail and vcmfb_tail
     set wbn [size MBN n 2u 1 [dict get $branch vbn] 0 $vbn $b]
@@ -397,10 +415,19 @@ proc pdm::run {} {
 
     # column sink on its own low-voltage bias
     puts [format "pdm: vbn_col %.3f, vbnc_col %.3f V" $vbnCol $vbncCol]
-    set ws1 [size MS1 n 2u 2 8e-6 0 $vbnCol $colMid]
-    keep col_w_m1 $ws1 "column sink 8 uA"
-    keep col_w_m2 [size MS2 n 1u 2 8e-6 0 $vbncCol $colDrain [list [list n 2u $ws1 2 $vbnCol]]] "column cascode over it"
-    keep bias_l_rcol [rhigh_length rcol [expr {$colMid / [dict get $branch vbnc_col]}]] "column cascode source"
+    # 24 uA: the follower must settle the column line to 0.4 mV of its sampled
+    # difference within the sampling window, after the cleared Cs plate pulls it down
+    set ws1 [size MS1 n 2u 2 $colCurrent 0 $vbnCol $colMid]
+    keep col_w_m1 $ws1 "column sink [ua $colCurrent]"
+    set ws2 [size MS2 n 1u 2 $colCurrent 0 $vbncCol $colDrain [list [list n 2u $ws1 2 $vbnCol]]]
+    keep col_w_m2 $ws2 "column cascode over it"
+
+    # high-swing replica of the sink and its cascode for vbn_col, scaled to its branch
+    set scale [expr {[dict get $branch vbn_col] / $colCurrent}]
+    keep bias_w_mcolx [expr {round($ws2 * $scale * 1e8) / 1e8}] "column cascode replica"
+    keep bias_w_mcolb [expr {round($ws1 * $scale * 1e8) / 1e8}] "column sink replica"
+    keep bias_w_mcolc [size MCOLC n 1u 1 [dict get $branch vbnc_col] $colMid $vbncCol $vbncCol] "column cascode replica diode"
+    keep bias_w_mcolt [size MCOLT n 4u 1 [dict get $branch vbnc_col] 0 $vbncCol $colMid] "triode, column cascode source"
 
     return $sizes
 }

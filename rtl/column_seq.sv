@@ -38,7 +38,8 @@ module column_seq (
         end
     end
 
-    // Register every phase from the next clock number
+    // Register every phase from the next clock number. az opens a clock before
+    // pre, so that the summing nodes are released before the Cf far plates.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy    <= 1'b0;
@@ -57,11 +58,11 @@ module column_seq (
             sel     <= busy_next && active(count_next, 6'd0, 6'd50);
             az      <= busy_next && active(count_next, 6'd0, 6'd35);
             clr     <= busy_next && active(count_next, 6'd0, 6'd0);
-            pre     <= busy_next && active(count_next, 6'd2, 6'd35);
-            shs     <= busy_next && active(count_next, 6'd2, 6'd12);
-            rst_pix <= busy_next && active(count_next, 6'd14, 6'd21);
-            shr     <= busy_next && active(count_next, 6'd23, 6'd34);
-            amp     <= busy_next && active(count_next, 6'd37, 6'd50);
+            pre     <= busy_next && active(count_next, 6'd2, 6'd36);
+            shs     <= busy_next && active(count_next, 6'd2, 6'd15);
+            rst_pix <= busy_next && active(count_next, 6'd18, 6'd20);
+            shr     <= busy_next && active(count_next, 6'd22, 6'd34);
+            amp     <= busy_next && active(count_next, 6'd38, 6'd50);
         end
     end
 

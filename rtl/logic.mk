@@ -1,4 +1,4 @@
-# Column logic: cosimulation model and trim stepper
+# Column logic: cosimulation model, trim stepper and logic benches
 
 IVERILOG ?= iverilog
 LOGIC_BUILD := build/rtl
@@ -17,4 +17,23 @@ $(LOGIC_BUILD)/trim_stepper.vvp: rtl/trim_search.sv rtl/trim_stepper.sv | $(LOGI
 	$(IVERILOG) -g2012 -Wall -s trim_stepper -o $@ $^
 
 $(LOGIC_BUILD):
+	mkdir -p $@
+
+# Logic bench on the column model, and the reset test
+VERILATOR ?= verilator
+LOGIC_BENCH_BUILD := build/logic
+
+.PHONY: logic-bench
+logic-bench: $(LOGIC_BENCH_BUILD)/verilator/logic_tb $(LOGIC_BENCH_BUILD)/logic_reset.vvp
+
+# Compile the C++ as one file without optimisation and without precompiled headers,
+# because the build takes nearly all of the bench's CPU time
+$(LOGIC_BENCH_BUILD)/verilator/logic_tb: $(LOGIC_RTL) model/column_model.sv benches/logic_tb.sv | $(LOGIC_BENCH_BUILD)
+	$(VERILATOR) --binary --timing --top-module logic_tb --Mdir $(LOGIC_BENCH_BUILD)/verilator -o logic_tb \
+	    --build-jobs 1 -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" $^
+
+$(LOGIC_BENCH_BUILD)/logic_reset.vvp: $(LOGIC_RTL) benches/logic_reset_tb.sv | $(LOGIC_BENCH_BUILD)
+	$(IVERILOG) -g2012 -Wall -s logic_reset_tb -o $@ $^
+
+$(LOGIC_BENCH_BUILD):
 	mkdir -p $@

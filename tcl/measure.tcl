@@ -256,28 +256,29 @@ proc measure::gain_error_abs_pct {gain {nominal 2.0}} {
     return [expr {abs([gain_error_pct $gain $nominal])}]
 }
 
-# End-point INL in percent of full scale
-proc measure::inl_pct_fs {inputs outputs {fullscale 2.0}} {
+# Signed deviation of each point from the line through the end points, in percent of
+# full scale, in the order of rising input
+proc measure::inl_curve {inputs outputs {fullscale 2.0} {context inl_curve}} {
     if {[llength $inputs] != [llength $outputs]} {
-        error "inl_pct_fs: [llength $inputs] inputs and [llength $outputs] outputs"
+        error "$context: [llength $inputs] inputs and [llength $outputs] outputs"
     }
     if {[llength $inputs] < 3} {
-        error "inl_pct_fs: [llength $inputs] points, at least 3 are needed"
+        error "$context: [llength $inputs] points, at least 3 are needed"
     }
     if {$fullscale <= 0.0} {
-        error "inl_pct_fs: full scale $fullscale must be positive"
+        error "$context: full scale $fullscale must be positive"
     }
 
     # Sort the pairs by input
     set pairs {}
-    foreach input [to_numbers $inputs inl_pct_fs] output [to_numbers $outputs inl_pct_fs] {
+    foreach input [to_numbers $inputs $context] output [to_numbers $outputs $context] {
         lappend pairs [list $input $output]
     }
     set pairs [lsort -real -index 0 $pairs]
     for {set i 1} {$i < [llength $pairs]} {incr i} {
         set input [lindex $pairs $i 0]
         if {$input == [lindex $pairs [expr {$i - 1}] 0]} {
-            error "inl_pct_fs: input $input is repeated"
+            error "$context: input $input is repeated"
         }
     }
 
@@ -285,13 +286,22 @@ proc measure::inl_pct_fs {inputs outputs {fullscale 2.0}} {
     lassign [lindex $pairs 0] input_low output_low
     lassign [lindex $pairs end] input_high output_high
     set slope [expr {($output_high - $output_low) / ($input_high - $input_low)}]
-    set deviation 0.0
+    set curve {}
     foreach pair $pairs {
         lassign $pair input output
         set line [expr {$output_low + $slope * ($input - $input_low)}]
-        set deviation [expr {max($deviation, abs($output - $line))}]
+        lappend curve [expr {100.0 * ($output - $line) / $fullscale}]
     }
-    return [expr {100.0 * $deviation / $fullscale}]
+    return $curve
+}
+
+# End-point INL in percent of full scale
+proc measure::inl_pct_fs {inputs outputs {fullscale 2.0}} {
+    set deviation 0.0
+    foreach point [inl_curve $inputs $outputs $fullscale inl_pct_fs] {
+        set deviation [expr {max($deviation, abs($point))}]
+    }
+    return $deviation
 }
 
 # Time from the step until the waveform stays within the band

@@ -3,17 +3,57 @@
 set production_dir [file dirname [file normalize [info script]]]
 source [file join $production_dir column.tcl]
 source [file join $production_dir trim_stepper.tcl]
+source [file join $production_dir model.tcl]
 
 namespace eval production {
     # light for the bright read, about 0.9 V of column swing at tt
     variable light_bright 2.0
 
+    # photodiode drop of the model's bright read, the same column swing
+    variable exposure_bright 1.1
+
+    # offset and column settling of each run, by tag and code
+    variable last [dict create]
+
     # drawn mismatch printed from every run of a die, none of it temperature dependent
-    variable drawn {
-        cs_sig_scale  {@c.xcol.xstage.xcs_sig.c1[scale]}
-        cf0_a_scale   {@c.xcol.xstage.xcore.xcfa.xcf0.c1[scale]}
-        unit3_a_scale {@c.xcol.xstage.xcore.xcfa.xcu3_7.c1[scale]}
-        m1_delvto     {@n.xcol.xstage.xcore.xota.xm1.nsg13_hv_nmos[delvto]}
+    variable drawn {}
+}
+
+# Choose the drawn values to print: two in the stage and two in the core. The
+# extracted core is flat and renumbered, so its devices are found in the netlist,
+# and the schematic core's by their names.
+proc production::choose_drawn {netlist} {
+    variable drawn
+    set drawn [list \
+        cs_sig_scale {@c.xcol.xstage.xcs_sig.c1[scale]} \
+        sf_delvto {@n.xcol.xpix.xsf.nsg13_hv_nmos[delvto]}]
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    # A netlist that only includes the cells, as the demo's does, holds the schematic core
+    set start [string first "\n.subckt cds_core " "\n$text"]
+    set core ""
+    if {$start >= 0} {
+        set core [string range $text $start [string first "\n.ends" $text $start]]
+    }
+
+    # Take the first capacitor and the first NMOS that is not a shorted dummy
+    set cap ""
+    set nmos ""
+    foreach line [split $core "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {$cap eq "" && [lindex $words 3] eq "cap_cmim"} { set cap $name }
+        if {$nmos eq "" && [lindex $words 5] eq "sg13_hv_nmos" && [lindex $words 1] ne [lindex $words 3]} {
+            set nmos $name
+        }
+    }
+    if {$cap ne "" && $nmos ne ""} {
+        lappend drawn core_cap_scale "@c.xcol.xstage.xcore.$cap.c1\[scale\]" \
+            core_nmos_delvto "@n.xcol.xstage.xcore.$nmos.nsg13_hv_nmos\[delvto\]"
+    } else {
+        lappend drawn cf0_a_scale {@c.xcol.xstage.xcore.xcfa.xcf0_0.c1[scale]} \
+            m1_delvto {@n.xcol.xstage.xcore.xota.xm1.nsg13_hv_nmos[delvto]}
     }
 }
 
@@ -27,10 +67,28 @@ proc production::drawn_lines {tag} {
     return $lines
 }
 
+# Return the target of a context: the transistors unless it names the model
+proc production::target {context} {
+    set target transistors
+    if {[dict exists $context target]} {
+        set target [dict get $context target]
+    }
+    if {$target ni {transistors model}} {
+        error "production: target \"$target\" is neither transistors nor model"
+    }
+    return $target
+}
+
 # Measure the column gain at one code: a dark read, then a bright read
-#   context  dict: dir, header, netlist, and optional supply, logic, temp, tag
+#   context  dict: dir, tag, and for the transistors header, netlist and optional supply,
+#            logic and temp; for the model target model and parameters (a parameter file)
 proc production::gain_at {context code} {
     variable light_bright
+    variable drawn
+    if {[target $context] eq "model"} {
+        return [model_gain_at $context $code]
+    }
+    if {$drawn eq ""} { choose_drawn [dict get $context netlist] }
     set dir [dict get $context dir]
     set tag [dict get $context tag]
     set base [file join $dir "${tag}_code$code"]
@@ -40,15 +98,54 @@ proc production::gain_at {context code} {
         if {[dict exists $context $key]} { lappend options -$key [dict get $context $key] }
     }
     lappend options -extra [list \
-        "* reltol 1e-3 moved the gain by 0.001 % against 1e-4 at tt and runs in two thirds of the time" \
-        ".option reltol=1e-3"] -post [drawn_lines $tag]
+        "* reltol 1e-3 moved the gain by 0.001 % against 1e-4 at tt and runs in two thirds of the time." \
+        "* XSPICE cuts trtol to 1, and xtrtol 7 puts it back: the gain moved by 0.002 % at ss_3v0_85c" \
+        "* and the run took a fifth less time." \
+        ".option reltol=1e-3 xtrtol=7"] -post [drawn_lines $tag]
     set reads [column::deck $base.sp {*}$options]
     set seconds [column::simulate $base.sp $base.log]
     set run [column::samples $base.log $reads]
     check_run $base.log $run $code $context
     set reads [dict get $run reads]
-    set gain [column::gain_of [lindex $reads 0] [lindex $reads 1]]
-    puts [format "production: %s code %d  G = %.6f  (%.1f s)" $tag $code $gain $seconds]
+    set dark [lindex $reads 0]
+    set bright [lindex $reads 1]
+    set gain [column::gain_of $dark $bright]
+
+    # Keep what the gain bench prints besides the gain: the dark-level offset and
+    # how far the sampled column difference lies from the settled one
+    variable last
+    set vpre [dict get [measure::read_log $base.log {vpre_1}] vpre_1]
+    set settle_mv 0.0
+    foreach read [list $dark $bright] {
+        set settled [expr {[dict get $read vrst] - [dict get $read vsig]}]
+        set sampled [expr {[dict get $read vrst_sampled] - [dict get $read vsig_sampled]}]
+        set settle_mv [expr {max($settle_mv, 1e3 * abs($sampled - $settled))}]
+    }
+    dict set last $tag,$code [dict create \
+        offset_mv [expr {1e3 * ([dict get $dark vod] + $vpre)}] settle_mv $settle_mv]
+    puts [format "production: %s code %d  G = %.6f  sampled-settled %.3f mV  (%.1f s)" \
+        $tag $code $gain $settle_mv $seconds]
+    return $gain
+}
+
+# Measure the gain of the column model at one code
+# The model's column line starts charged, so it needs no primer read.
+proc production::model_gain_at {context code} {
+    variable exposure_bright
+    foreach key {dir tag parameters} {
+        if {![dict exists $context $key]} {
+            error "production: the model's context gives no $key"
+        }
+    }
+    set tag [dict get $context tag]
+    set log [file join [dict get $context dir] "${tag}_code$code.log"]
+    set run [model::run [dict get $context parameters] $code [list 0.0 $exposure_bright] $log]
+    if {[dict get $run code] != $code} {
+        error "production: code $code was asked for, the model held [dict get $run code] ($log)"
+    }
+    lassign [dict get $run reads] dark bright
+    set gain [column::gain_of $dark $bright]
+    puts [format "production: %s code %d  G = %.6f  (model)" $tag $code $gain]
     return $gain
 }
 

@@ -213,6 +213,35 @@ test inl-7 {repeated input} -body {
     measure::inl_pct_fs {0.0 0.5 1.0 0.5} {-1.0 0.0 1.0 0.001}
 } -returnCodes error -result {inl_pct_fs: input 0.5 is repeated}
 
+puts "measure.test: inl_curve"
+
+test inl-curve-1 {a bow of 0.04 x (1 - x) on a gain of 2 is +0.5 % of 2 V at mid-scale} -body {
+    set inputs {0 0.25 0.5 0.75 1}
+    set outputs {}
+    foreach x $inputs { lappend outputs [expr {2.0 * $x + 0.04 * $x * (1.0 - $x)}] }
+    set curve [measure::inl_curve $inputs $outputs]
+    list [measure_near [lindex $curve 2] 0.5 1e-9] [measure_near [lindex $curve 1] 0.375 1e-9] \
+        [measure_near [lindex $curve 0] 0.0 1e-12] [measure_near [lindex $curve end] 0.0 1e-12] \
+        [measure_near [measure::worst $curve absmax] [measure::inl_pct_fs $inputs $outputs] 1e-12]
+} -result {ok ok ok ok ok}
+
+test inl-curve-2 {a bow the other way gives a negative INL} -body {
+    measure_near [lindex [measure::inl_curve {0 0.5 1} {-1.0 -0.01 1.0}] 1] -0.5 1e-9
+} -result ok
+
+test inl-curve-3 {points given falling come back in the order of rising input} -body {
+    set curve [measure::inl_curve {1 0.5 0} {1.0 -0.01 -1.0} 1.0]
+    list [measure_near [lindex $curve 1] -1.0 1e-9] [measure_near [lindex $curve 0] 0.0 1e-12]
+} -result {ok ok}
+
+test inl-curve-4 {a repeated input fails} -body {
+    measure::inl_curve {0 0.5 0.5 1} {0 1 1 2}
+} -returnCodes error -result {inl_curve: input 0.5 is repeated}
+
+test inl-curve-5 {unequal lists fail} -body {
+    measure::inl_curve {0 0.5 1} {0 1}
+} -returnCodes error -result {inl_curve: 3 inputs and 2 outputs}
+
 puts "measure.test: settle_time"
 
 # Settling to 0.1 % takes tau ln(1000)

@@ -210,8 +210,8 @@ proc trim_parse_edges {lines} {
 
 # Expected edges of two back-to-back reads from the read timing table
 proc trim_expected_edges {} {
-    set table {sel {0 50} az {0 35} clr {0 0} pre {2 35} shs {2 12}
-        rst_pix {14 21} shr {23 34} amp {37 50}}
+    set table {sel {0 50} az {0 35} clr {0 0} pre {2 36} shs {2 15}
+        rst_pix {18 20} shr {22 34} amp {38 50}}
     set edges [dict create]
     foreach {name span} $table {
         lassign $span first last
@@ -261,7 +261,24 @@ test sequencer-dead-1 {a dead clock separates each listed pair of phases} -body 
         lappend gaps "$earlier/$later [trim_dead_clocks $edges $earlier $later $offset]"
     }
     return $gaps
-} -result {{clr/pre 1} {shs/rst_pix 1} {rst_pix/shr 1} {pre/amp 1} {az/amp 1} {amp/clr 1}}
+} -result {{clr/pre 1} {shs/rst_pix 2} {rst_pix/shr 1} {pre/amp 1} {az/amp 2} {amp/clr 1}}
+
+test sequencer-az-order-1 {az opens one clock before pre, in every read} -body {
+    lassign [trim_parse_edges [trim_sequencer_edges]] edges status
+    set order {}
+    foreach name {az pre} {
+        set falls {}
+        foreach {direction clock} [dict get $edges $name] {
+            if {$direction eq "fall"} {lappend falls $clock}
+        }
+        dict set order $name $falls
+    }
+    set leads {}
+    foreach az [dict get $order az] pre [dict get $order pre] {
+        lappend leads [expr {$pre - $az}]
+    }
+    return $leads
+} -result {1 1}
 
 test sequencer-reset-1 {rst_n holds every phase low and stops a read at once} -body {
     lassign [trim_parse_edges [trim_sequencer_edges]] edges status
