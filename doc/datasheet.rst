@@ -1,7 +1,23 @@
 okacolumn datasheet
 ===================
 
-The column reads one pixel at a time. The signal level is sampled onto Cs_sig, the pixel is hard-reset, and the reset level is sampled onto Cs_rst. In the amplify phase the two column plates are shorted together and the charge difference moves onto the feedback capacitors, so that Vod = outp - outn = G (Vrst - Vsig) - Vpre with G = Cs / Cf(code) near 2.000 and Vpre = vhi - vlo (1.0 V at 3.3 V). A dark pixel gives Vod near -Vpre and a 1.0 V column swing gives about +1 V. Every figure in this document is from the schematic.
+okacolumn is one column of an image-sensor readout on IHP SG13G2. A 3T pixel drives a cascoded column sink, and a switched-capacitor correlated-double-sampling stage of gain 2 samples the signal level and then the reset level onto the two sides of a fully differential folded-cascode OTA. A 4-bit feedback-capacitor trim, found once in production at 3.3 V and 27 C, holds the gain within 0.5 % of 2.000 over 3.0 to 3.6 V and -20 to 85 C, at a 2 V differential full scale. The analog blocks run on vdd with sg13_hv devices and cap_cmim capacitors. The read sequencer, the trim search and the trim register (column_ctrl) are synthesisable SystemVerilog on the 1.2 V core supply and reach the switches through the kit's sg13g2_LevelUp cells.
+
+In the amplify phase the two column plates are shorted together and the charge difference moves onto the feedback capacitors, so that Vod = outp - outn = G (Vrst - Vsig) - Vpre, with G = Cs / Cf(code) near 2.000 and Vpre = vhi - vlo (1.0 V at 3.3 V, in proportion to vdd). A dark pixel gives Vod near -Vpre, and a 1.0 V column swing gives about +1 V.
+
+.. code-block:: text
+
+    light -> photodiode (pd)                                      outp, outn (0.5 pF each, ADC)
+               |                                                          ^
+            pixel_3t --col--+-- shs --||-- Cs_sig 2 pF --inp--+  ota    |
+      rst_pix_b, sel        |                                 |  cmfb   +--> Vod = 2 (Vrst - Vsig) - Vpre
+                            +-- shr --||-- Cs_rst 2 pF --inn--+         |
+                       col_sink (24 uA)      clr, amp          cf_trim x2 (Cf0 + code x dC)
+                                                             az: inp, inn on ref_buffer, outp-outn shorted
+    iref 10 uA -> bias_gen -> ota, cmfb, col_sink             vref: vocm, vhi, vlo (preset)
+    clk, rst_n, start, code_load, code_in -> column_ctrl (1.2 V) -> phase_driver (LevelUp) -> switches, code
+
+The OTA, its CMFB, the bias generator and both Cf arrays form the drawn core (cds_core). Every whole-column figure below is simulated with the netlist extracted from its layout, and with the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. Each figure names the run that made it and whether it comes from the model, the schematic or the extracted core.
 
 Operating conditions
 --------------------
@@ -57,12 +73,39 @@ Ports of the column
      - supply
      - 3.3 V analog, 1.2 V logic, ground
 
-column_ctrl also has trim_start, trim_step and gain_high for the trim search, and busy, trim_done and trim_range as outputs. In the transistor benches the search runs in a stepper compiled from the same trim_search source, so these pins are tied low there.
+column_ctrl holds the read sequencer (column_seq), the trim search (trim_search) and the trim register. Its pins that the column does not bring out are for the production tester.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - trim_start
+     - input
+     - starts a search and presents code 8
+   * - trim_step
+     - input
+     - takes gain_high for the code presented and presents the next one
+   * - gain_high
+     - input
+     - G > 2.000 for a test step, G(c) + G(c + 1) > 4.000 for the last step
+   * - code[3:0]
+     - output
+     - held trim code, to the Cf switches through the level shifters
+   * - busy
+     - output
+     - a read is in progress
+   * - trim_done, trim_range
+     - output
+     - the search has ended; 2.000 lies outside G(15) to G(0)
+
+In the transistor benches the search runs in a stepper compiled from the same trim_search source, so these pins are tied low in the column.
 
 Read timing
 -----------
 
-A read takes 52 clocks of 40 ns. Each phase rises at the first clock and falls at the end of the last clock of its range, about 2.1 ns after the clock edge through the level shifter. A dead clock separates every pair of phases that touch the column line or the Cf plates.
+A read takes 52 clocks of 40 ns. Each phase rises at the first clock and falls at the end of the last clock of its range, about 2.1 ns after the clock edge through the level shifter. A dead clock separates every pair of phases that touch the column line or the Cf plates, and az opens one clock before pre, so that the summing nodes are released before the Cf far plates.
 
 .. list-table::
    :header-rows: 1
@@ -80,76 +123,353 @@ A read takes 52 clocks of 40 ns. Each phase rises at the first clock and falls a
      - 0 to 35
      - summing nodes on the sampling reference (ref_buffer), outputs shorted
    * - pre
-     - 2 to 35
+     - 2 to 36
      - Cf_a far plate on vhi, Cf_b on vlo
    * - shs
-     - 2 to 12
+     - 2 to 15
      - Cs_sig samples the signal level
    * - rst_pix
-     - 14 to 21
+     - 18 to 20
      - pixel hard reset to vdd
    * - shr
-     - 23 to 34
+     - 22 to 34
      - Cs_rst samples the reset level
    * - amp
-     - 37 to 50
+     - 38 to 50
      - column plates shorted, Cf across the OTA; Vod is valid 500 ns after amp rises
 
-The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf) times the OTA input offset. It is the same in every read of a die and leaves the gain alone.
+The column sink carries 24 uA, so that the pixel follower settles the column line within the shs and shr windows after the cleared Cs plate pulls it down. The sampled difference Vrst - Vsig then lies within 0.4 mV of the difference of the settled column levels (the gain bench prints it as settle_diff_mv). The first read after reset starts from a discharged column line, so discard it, as every bench here does.
+
+Results
+-------
+
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit 417612e, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 22 26
+
+   * - Row
+     - Limit
+     - Result
+     - Circuit
+     - Bench, worst corner
+   * - trim_typical (production trim at tt)
+     - at most 0.5 %
+     - 0.257 % at code 7
+     - column with extracted core
+     - trim, tt
+   * - gain_error (held code, 8 dies a corner)
+     - at most 0.5 %
+     - 0.307 %
+     - column with extracted core
+     - gain, ff_3v6_m20c die 6 (tt 0.267, ss_3v0_m20c 0.238, ss_3v0_85c 0.273)
+   * - trim_span_up
+     - at least 3 %
+     - 3.97 %
+     - column with extracted core
+     - trim_span, ss_3v0_85c
+   * - trim_span_down
+     - at least 3 %
+     - 4.65 %
+     - column with extracted core
+     - trim_span, ss_3v0_m20c
+   * - inl
+     - at most 0.1 % FS
+     - 0.027 % FS
+     - column with extracted core
+     - inl, tt; column swing at least 1.083 V (ss_3v0_85c)
+   * - settling (0.1 %)
+     - at most 500 ns
+     - 314 ns
+     - column with extracted core
+     - settle, ss_3v0_85c, bright step +1.00 V (dark step -1.00 V in 227 ns)
+   * - ota_dc_gain
+     - at least 60 dB
+     - 71.4 dB, extracted 71.4 dB
+     - schematic OTA; extracted core
+     - ota_ac, ss_3v0_85c in both
+   * - pm_differential
+     - at least 60 deg
+     - 87.9 deg, extracted 86.7 deg
+     - schematic OTA; extracted core
+     - ota_ac, ff_3v6_m20c; extracted ss_3v0_85c
+   * - pm_common_mode
+     - at least 45 deg
+     - 59.0 deg, extracted 49.5 deg
+     - schematic OTA; extracted core
+     - ota_ac, ss_3v0_m20c in both
+   * - read_noise (estimate)
+     - at most 400 uV rms
+     - 300.8 uV rms
+     - column with extracted core
+     - noise, tt
+   * - read_noise_stretch
+     - at most 300 uV rms
+     - 300.8 uV rms, missed
+     - column with extracted core
+     - noise, tt
+   * - power
+     - at most 1.0 mW
+     - 0.849 mW
+     - column with extracted core
+     - power, tt
+   * - chain_inl_stretch
+     - at most 1 % FS
+     - 0.129 % FS
+     - column with extracted core
+     - chain_inl, ff_3v6_m20c
+   * - model_agreement
+     - at most 0.1 %
+     - 0.017 %
+     - model against the column with extracted core
+     - model, ff_3v6_m20c (tt 0.013, ss_3v0_m20c 0.012, ss_3v0_85c 0.010)
+   * - logic_bench
+     - 0 failures
+     - 0
+     - column_ctrl RTL with the model, Verilator
+     - logic
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - column_ctrl RTL, Icarus
+     - logic
+   * - setup_slack_slow
+     - at least 0 ns
+     - 30.08 ns
+     - routed column_ctrl
+     - flow, slow Liberty, 5 % derate
+   * - hold_slack_slow
+     - at least 0 ns
+     - 0.283 ns
+     - routed column_ctrl
+     - flow, slow Liberty, 5 % derate
+   * - setup_slack_fast
+     - at least 0 ns
+     - 31.21 ns
+     - routed column_ctrl
+     - flow, fast Liberty, 5 % derate
+   * - hold_slack_fast
+     - at least 0 ns
+     - 0.117 ns
+     - routed column_ctrl
+     - flow, fast Liberty, 5 % derate
+   * - route_violations
+     - 0
+     - 0
+     - routed column_ctrl
+     - flow
+   * - cmfb_tail_margin (project row)
+     - at least 0.15 V
+     - 0.228 V
+     - schematic CMFB
+     - cmfb_range, ss_3v0_85c
+   * - column_settling (project row)
+     - at most 0.4 mV
+     - 0.237 mV
+     - column with extracted core
+     - gain, ss_3v0_85c, 32 dies; the CI run judged the row at tt only (0.042 mV), and the row now covers every corner
+   * - column_settling_ff_hot_low_supply (project row)
+     - at most 0.4 mV
+     - 0.154 mV
+     - column with extracted core
+     - trim_span, ff at 3.0 V and 85 C
+
 
 Trim
 ----
 
-Cf = Cf0 + code x dC with Cf0 = 0.961 pF and dC = 5.6 fF, each unit a separate cap_cmim instance. Code 0 gives the highest gain. The span is at least +4.15 % and -4.15 % of 2.000 at every corner (trim_span), and one code moves the gain by about 0.56 %.
+Cf = Cf0 + code x dC with Cf0 = 0.961 pF (four equal pieces a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. The extraction adds plate-edge and wiring capacitance, so the model bench reads Cf0 = 0.962 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.58 %.
 
-The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C. For each code that the search asks for, it runs a dark read and a bright read of the whole column, takes the column line at the instants when shs and shr open and Vod 500 ns after amp rises, and computes the gain from the two reads. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). The found code is then loaded through code_load.
+The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C. For each code that the search asks for, it runs a primer read, a dark read and a bright read of the whole column, takes the column line where it has settled (two clocks after shs opens for the signal level, one clock after shr opens for the reset level, just before the next event that moves it), takes Vod 500 ns after amp rises, and computes the gain from the two reads. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
 
 .. image:: gain_vs_code.png
 
-The plot comes from `make curves` (schematic, tt, 3.3 V, 27 C).
+The curves come from `make curves` on the circuit of commit 65cc3ae: every code at each corner, on a die without mismatch, with the extracted core. The gain at code 0 lies 3.97 % (ss_3v0_85c) to 4.02 % (tt) above 2.000 and the gain at code 15 4.65 % (ss_3v0_m20c) to 4.79 % (ff_3v6_m20c) below it. Code 7 is the trimmed code at tt and at both ss corners, with the held gain 0.23 to 0.27 % below 2.000, and code 6 at ff_3v6_m20c.
 
-Read waveforms
---------------
+Linearity and dynamic range
+---------------------------
 
-.. image:: column_read.png
+.. image:: vod_vs_column.png
 
-Two reads at tt from `make demo`: a dark read and a bright read, with the column line, the phases and Vod.
+The inl bench reads six levels in a shuffled order after the primer, at code 8, and fits the line through the end points. In the CI run its largest INL was 0.027 % of full scale (tt), over a column swing of at least 1.083 V at every corner. The plot is made by `tclsh tcl/datasheet_plots.tcl` from that run.
 
-Blocks
-------
+The input full scale is 1.0 V of column swing (2 V at the output) and the read noise estimate is 300.8 uV rms at tt, so the dynamic range is 70.4 dB. `make records` runs 256-level ramps on the model at each corner, at the trimmed code, over a column swing of 1.0 V. Their INL is below 0.0001 % of full scale, because the model's OTA gain does not depend on the output level. The model's ramps therefore show the settling and the output range only, and the transistor figure above is the column's INL.
+
+Settling
+--------
+
+.. image:: settle_step.png
+
+After the primer, the settle bench steps Vod from the shorted outputs at the start of amp to about -Vpre on a dark read and to the top of the range on the brightest read, and measures each from the start of amp to 0.1 % of its step. In the CI run the slower of the two settled in 314 ns (ss_3v0_85c, bright step of +1.00 V; the dark step of -1.00 V took 227 ns there). The plot shows the bright read at each corner.
+
+Read noise
+----------
+
+.. image:: noise_terms.png
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in each switch state plus the sampled kT/C, referred to the column line. In the CI run it was 300.8 uV rms at tt, against the specification's 400 uV, and misses the 300 uV stretch figure. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against the bench's 64.4 uV for both samples (`make records`).
+
+Offset and gain spread
+----------------------
+
+The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf) times the OTA input offset. It is the same in every read of a die and leaves the gain alone. In the CI run the dark-level Vod + Vpre of the 32 mismatch dies of the gain bench (8 a corner) had a sigma of 11.0 to 11.7 mV at each corner and ranged from -19.1 to +16.5 mV in all. Remove it with a dark read of each column (optical-black rows) after the ADC, and give the ADC the output range plus about +/-60 mV.
+
+.. image:: mc_gain.png
+
+`make records` trims 1024 model columns at each corner. Each column draws the kit's cap_cmim mismatch (1 % over the square root of the area in um2) for both Cs, the four Cf0 pieces and every code unit of both sides, and an OTA offset from the sigma of 32 seeds of the extracted core at tt (3.00 mV). Each is trimmed at 3.3 V and 27 C with the compiled search on reads with kT/C noise and held at the corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Content
-     - Current at tt
-   * - pixel_3t
-     - PMOS hard reset, 2 um / 1 um follower, 8 um row select
-     - 8 uA while selected
-   * - col_sink
-     - cascoded NMOS sink on its own low-voltage bias
-     - 8 uA
-   * - bias_gen
-     - high-swing cascode generator from iref
-     - about 33 uA with iref
-   * - ota
-     - NMOS-input folded cascode, sized by the potential distribution method
-     - 30 uA tail, 45 uA each folding source
-   * - cmfb
-     - degenerated differential-pair CMFB
-     - 45 uA
-   * - cf_trim
-     - Cf0 and 15 units of dC behind four code switches
-     - none
-   * - vref
-     - rhigh divider with cap_cmim decoupling
-     - 14 uA
-   * - ref_buffer
-     - PMOS source follower, input held from vlo during az
-     - 34 uA
-   * - phase_driver
-     - sg13g2_LevelUp and an hv inverter
-     - switching only
+   * - Figure (model, make records)
+     - tt
+     - ss_3v0_m20c
+     - ss_3v0_85c
+     - ff_3v6_m20c
+   * - gain error at the nominal code, mean / sigma
+     - -0.244 / 0.034 %
+     - -0.197 / 0.032 %
+     - -0.197 / 0.032 %
+     - +0.273 / 0.037 %
+   * - held after trim, mean / sigma
+     - -0.192 / 0.149 %
+     - -0.218 / 0.038 %
+     - -0.254 / 0.038 %
+     - +0.115 / 0.245 %
+   * - held after trim, worst
+     - +0.308 %
+     - -0.312 %
+     - -0.348 %
+     - +0.329 %
+   * - columns with trim_range
+     - 0
+     - 0
+     - 0
+     - 0
+   * - output offset sigma, worst
+     - 8.86, -29.3 mV
+     - 8.87, -29.3 mV
+     - 8.87, -29.3 mV
+     - 8.88, -29.4 mV
 
-The supply power of the whole column at tt is 0.768 mW (power bench).
+The capacitor mismatch alone spreads the gain by about 0.035 %. After trim the spread is set by the half step, because the columns split between two codes (91 of 1024 went to code 6 at tt and 709 at ff), and every column stays within 0.35 % of 2.000. The model's offset holds only the core's input offset, so its 8.9 mV sigma is below the gain bench's, whose dies also carry the mismatch of the switches and the reference buffer.
+
+Power
+-----
+
+The power bench averages both supplies over a lit read that follows the primer and a dark read, at tt and 3.3 V, with the extracted core. It splits the analog supply by block from the currents of the column sink, the vref divider and the reference buffer's sources. The core and the drivers take what is left, because the drawn core is flat in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (power bench, CI run, tt)
+     - Power
+   * - pixel and column sink
+     - 78.6 uW
+   * - vref divider
+     - 46.5 uW
+   * - ref_buffer
+     - 112.5 uW
+   * - cds_core (ota, cmfb, bias_gen with iref) and the drivers' vdd
+     - 611.2 uW
+   * - level shifters on vddd
+     - 0.1 uW
+   * - column, the power row's figure
+     - 0.849 mW
+
+The power row's figure leaves out column_ctrl's own logic power, because in the benches column_ctrl runs as compiled RTL under cosimulation and draws no current. The OpenROAD flow gives 73.9 uW for column_ctrl at 1.2 V and 25 MHz (typical Liberty, inputs switching once in ten clocks), so a column with its own column_ctrl takes 0.923 mW, still under the specification's 1.0 mW. A sequencer shared by the columns of an array divides that part by their number.
+
+Column model
+------------
+
+model/column_model.sv is a real-number SystemVerilog model of one column, run in Verilator (`make model` builds build/model/column_run, which drives the synthesised column_ctrl and the model). The column line is a_sf Vpd - v_sf, and the photodiode sits at vpd_reset from the pixel reset to the reset sample. Each sample takes a_sh times the column line, plus kT/C noise of Cs from a seeded generator. In amp, Vod slews from -Vpre and settles with one pole towards G(code) (Vrst - Vsig) / (1 + 1 / (A0 beta)) - Vpre + (1 + Cs/Cf) Vos, clipped to vod_min and vod_max, where G(code) = Cs / Cf(code), Cf(code) = Cf0 plus dc1, dc2, dc4 and dc8 for the bits that are set, and beta = Cf / (Cf + Cs + Cp).
+
+The model bench derives every parameter from block benches at its corner, at 3.3 V and 27 C and again at the corner's supply and temperature. Cs, Cf0, the trim units and Cp are read as admittances of the drawn core and the stage's sampling capacitors in the amplify phase, so the switches, the OTA input and the extracted wiring count. A0 is the chord of the core's DC transfer from -Vpre to 2 V - Vpre, and the output range ends where the incremental gain falls to a tenth of A0. The slew rate and tau come from an amplify-phase step of the core, Vpre from vref, a_sf and v_sf from the pixel on the column sink. a_sh comes from a primer, a dark and a bright read of the stage, the pixel and the drivers, because the switches' injected charge, the column line's last settling and the sampling reference's recovery all follow the column level. Without a_sh (1.0013 at tt) the model would lie about 0.1 % below the transistors, as worked out from the tt figures, and an a_sh taken from a shortened sequence with the photodiode held by a voltage source put the model 0.109 % above them at ss_3v0_85c in a run outside CI. The bench trims the model and the transistors with the same search at 3.3 V and 27 C, holds each code at the corner on the same die, and prints the held gain difference, with the model's kT/C draw switched off because the transistor runs are noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, CI run)
+     - tt
+     - ss_3v0_m20c
+     - ss_3v0_85c
+     - ff_3v6_m20c
+   * - code, model / transistors
+     - 7 / 7
+     - 7 / 7
+     - 7 / 7
+     - 6 / 6
+   * - held gain, model / transistors
+     - 1.99513 / 1.99487
+     - 1.99563 / 1.99539
+     - 1.99490 / 1.99470
+     - 2.00591 / 2.00557
+   * - gain_diff_pct
+     - 0.013
+     - 0.012
+     - 0.010
+     - 0.017
+   * - Cs, Cf0 (pF)
+     - 2.000, 0.962
+     - 2.199, 1.057
+     - 2.200, 1.057
+     - 1.800, 0.867
+   * - dc1, dc8 (fF)
+     - 5.82, 46.85
+     - 6.35, 51.09
+     - 6.35, 51.11
+     - 5.29, 42.61
+   * - A0 (dB), tau (ns), slew (V/us)
+     - 76.5, 28.7, 22.2
+     - 75.3, 29.5, 20.1
+     - 75.7, 34.7, 19.8
+     - 76.3, 23.9, 25.6
+   * - Vpre (V), a_sh
+     - 0.999, 1.00133
+     - 0.908, 1.00069
+     - 0.908, 1.00029
+     - 1.091, 1.00204
+
+Logic
+-----
+
+column_ctrl is checked by a self-checking bench in Verilator around the model (benches/logic_tb.sv). It compares every clock of back-to-back reads with its own timing table, checks a dead clock between every pair of phases that touch the column line or the Cf plates, that az opens a clock before pre and amp rises a clock after pre falls, trims 34 model dies whose gain crosses 2.000 from code -2 to 17 (so both ends of the range are covered), loads codes through code_load and asserts reset in the middle of reads and of a search. A reset test in Icarus (benches/logic_reset_tb.sv) drives every input unknown through reset and counts unknown or high-impedance outputs after it. The flow script (flow/column_ctrl.tcl) takes column_ctrl through the stock OpenROAD flow for ihp-sg13g2 at 25 MHz with slow and fast Liberty corners and a 5 % derate, and times the routed block with each corner's Liberty loaded alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (CI run)
+     - Result
+   * - logic bench failures
+     - 0
+   * - outputs unknown after reset (Icarus)
+     - 0
+   * - setup slack, slow / fast Liberty, 5 % derate
+     - 30.08 / 31.21 ns
+   * - hold slack, slow / fast Liberty, 5 % derate
+     - 0.283 / 0.117 ns
+   * - routed violations
+     - 0
+   * - column_ctrl power, typical Liberty, 25 MHz
+     - 73.9 uW
+
+Layout
+------
+
+cds_core (ota, cmfb, bias_gen and both cf_trim arrays) is drawn by layout/cds_core.tcl in Magic from the kit's device generators, 152.5 um x 162.5 um (24694 um2). The input pair is a cross-quad with dummies, the mirror, cascode and CMFB pairs are ABBA rows about the OTA's axis, and the Cf pieces and units of both sides form one common-centroid array in a ring of dummies. The OTA outputs, the Cf far plates, the CMFB output and the folding-source gates are separate pins, which cds_stage joins. In the CI run the kit's DRC found no error and LVS matched, and `make rules` measured a largest substrate-tie distance of 13.3 um against the 20 um of LU.b and no wide-line spacing violations.
+
+.. image:: cds_core_layout.png
+
+Known limits
+------------
+
+The read noise estimate (300.8 uV rms at tt) misses the 300 uV stretch figure by 0.8 uV. The largest term is the noise sampled when az opens (221 uV), and no change has been tried against it because the stretch figure gates nothing.
+
+The OTA offset is not stored, so every column carries a fixed offset (sigma about 11 mV at the output) that a dark read of each column must remove after the ADC.
+
+The model's OTA gain does not depend on the output level, so its ramps carry no static nonlinearity, and its offset holds only the core's input offset. Use the transistor benches for INL and for the offset spread of a whole column.
+
+The dark read after the brightest read of inl lies 0.029 % of full scale above a dark read after a dark one at ss_3v0_85c in the CI run (0.003 to 0.005 % at the other corners). No row of the specification judges this lag.
+
+The design is signed off on the four corners of the specification's check and on one crossing (fast process at 3.0 V and 85 C) that a project row holds. The other crossings were run once outside CI, as doc/crossings.rst records. column_ctrl's own power is not in the power row's figure.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the column was read against the specification before design work began, by readers who had no part in it and worked concrete cases through it. Each fault they could show is listed below with its fix and the test or run that shows it is gone. A second reading of the plan added the cases numbered 15 to 17. Where a covering run is not built yet, the row says so and signoff/pending lists it.
+The plan of the column was read against the specification before design work began, by readers who had no part in it and worked concrete cases through it. Each fault they could show is listed below with its fix and the test or run that shows it is gone. A second reading of the plan added the cases numbered 23 to 25. Where a covering run is not built yet, the row says so and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of the column was read against the specification before design work beg
      - Same-edge phases. The level shifter falls slower than it rises, so shs was still on while the pixel reset moved the column, and the Cf plate switches briefly tied an output to vlo or vhi.
      - serious
      - A dead clock between every pair of phases that touch the column line or the Cf plates.
-     - The sequencer test in tests/trim_search.test checks every phase edge of two back-to-back reads and a dead clock for each listed pair. The self-checking logic bench around the model is not built yet.
+     - The sequencer test in tests/trim_search.test checks every phase edge of two back-to-back reads and a dead clock for each listed pair. The logic bench (logic_bench row) checks every phase edge and dead clock of back-to-back reads on the model, against its own timing table.
    * - 6
      - Nominal die at tt. An MSB-first search can end a whole step from the nearest code, and a die out of range returns code 0 or 15 silently.
      - serious
@@ -61,7 +61,7 @@ The plan of the column was read against the specification before design work beg
      - CI time. The gain row at about 14 reads a die, with the other benches, runs 30 to 45 minutes.
      - serious (estimate)
      - About 10 reads a die and a CPU table measured at tt.
-     - The README records the CPU time of each bench and of the whole CI run.
+     - The README records the CPU time of each bench and of the whole CI run. The last CI run took 39 min on 8 cores, above the 30 minute aim, with the gain bench at 12 to 15 reads a die (a primer, a dark and a bright read for each trim code and, away from 3.3 V and 27 C, for the held code).
    * - 11
      - Settling at ss_3v0_85c. The slew current per side is I_tail/2, so a 1 V move took 130 ns against 100 ns.
      - minor
@@ -82,17 +82,17 @@ The plan of the column was read against the specification before design work beg
      - minor
      - Ports corrected.
      - The whole-column read.
-   * - 15
+   * - 23
      - The trim code is found on a ramping column. A photocurrent that flows while shs and shr sample leaves each Cs lagging the column by Ron x 2 pF, and the search trims out a 0.24 % error that vanishes with a real exposure.
      - serious
      - The benches stop the photocurrent before sel rises and keep it off until shr has opened, so both sampled levels are static.
      - The photocurrent schedule of the trim, gain, inl and chain_inl benches.
-   * - 16
+   * - 24
      - The settling bench had no place for the extracted core, which holds the bias generator and both Cf arrays.
      - serious
      - cds_stage is built around one cds_core instance, which takes iref and exports the column sink bias.
-     - settle runs the stage with cds_core. Loading the extracted cds_core waits for the drawn core.
-   * - 17
+     - settle runs the stage with cds_core, whose extracted netlist it now simulates.
+   * - 25
      - trim_range could not tell a column whose gain is too low at code 0 from one in range, and c + 1 wrapped at code 15.
      - serious
      - A step at c = 0 in which gain_high carries G(0) > 2.000 sets trim_range. At c = 15 trim_range is raised and the last decision is skipped.
@@ -101,5 +101,59 @@ The plan of the column was read against the specification before design work beg
 Changes after the review
 ------------------------
 
-During design the auto-zero of the plan, with the OTA in unity gain, was replaced. Both Cs now sample against a buffered copy of vlo that is held while az is high, and the OTA outputs are shorted at vocm, because the OTA's common-mode noise and the kicks on the vocm tap, taken at two instants 880 ns apart, gave 1308 uV of read noise and a lag of 0.17 % of full scale. The notes on common-mode sampling and on the sampling reference in doc/failures give the runs. This change has not been through an independent review of the kind above. Its covering runs are the noise, inl, trim_span, settle and power benches at every corner they name.
+During design the auto-zero of the plan, with the OTA in unity gain, was replaced. Both Cs now sample against a buffered copy of vlo that is held while az is high, and the OTA outputs are shorted at vocm, because the OTA's common-mode noise and the kicks on the vocm tap, taken at two instants 880 ns apart, gave 1308 uV of read noise and a lag of 0.17 % of full scale. The notes on common-mode sampling and on the sampling reference in doc/failures give the runs.
 
+Review of the sampling reference and the built column
+-----------------------------------------------------
+
+That change and the built column were then read by a reviewer who had no part in them, with the plan, the specification, the cells and the waveforms of four consecutive reads at tt, ss_3v0_85c and ff_3v6_m20c. The findings below carry the numbers of that review. The figures in the last column come from the CI run that the README names, with the core extracted from its layout and the rest of the column from its schematic, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Bright read at ss_3v0_m20c with the unstored offset. Nodes A and B were set by 3 uA through rhigh, so B sat at 0.69 V, and at Vod = +1.19 V the DC gain fell to 63.9 dB while ota_ac tried only -1, 0 and +1 V.
+     - serious
+     - vbnc, vbpc and vbnc_col come from replica diodes on triode devices of the same type (wide-swing bias). Both ota_ac benches sweep each corner's own range, -Vpre - 0.1 V to 2.1 V - Vpre, and print A and B.
+     - ota_ac of signoff/column.toml (schematic) and of signoff/cds_core.toml (extracted core) at every corner. CI: lowest gain 71.4 dB on both, node A at least 0.46 V under vdd and node B at least 0.45 V at every corner.
+   * - 16
+     - Column offset. Eight dies at tt gave a dark-level Vod sigma of 25.7 mV with a 3.13 um / 0.5 um input pair.
+     - serious
+     - The input pair is 22.8 um / 2 um, 29 times the gate area at the same overdrive. The datasheet states the offset spread, that a dark read of each column removes it, and the range the ADC must cover.
+     - The gain bench prints offset_mv for every die at every corner. CI: sigma 11.0 to 11.7 mV at each corner (8 dies), against 25.7 mV before. The model's Monte Carlo (make records) gives 8.9 mV over 1024 columns from the core's input offset alone.
+   * - 17
+     - Column line not settled at the sampling instants, 2.5 mV (tt) and 5.8 mV (ss_3v0_85c) on a dark read, while every bench read col there.
+     - serious
+     - A 24 uA column sink, 14 clocks of shs and 13 of shr (the hard reset takes three), and the settled levels taken just before the next event that moves the line. The reset row line turns the reset PMOS off slowly, so that the reset level does not leak at fast, hot corners.
+     - The project rows column_settling (gain bench, every die and corner) and column_settling_ff_hot_low_supply (trim_span at ff, 3.0 V, 85 C), each at most 0.4 mV. CI: 0.042 mV at tt, where the row was then judged, and at most 0.237 mV printed by the gain bench at ss_3v0_85c; 0.154 mV at the crossing.
+   * - 18
+     - Phase order at az opening. The clear-kick RC slowed the az driver, and pre opened 0.1 to 0.2 ns before az.
+     - serious
+     - pre opens one clock after az and amp one clock after pre. The compensation network has its own driver (az_comp).
+     - The sequencer tests sequencer-az-order-1 and sequencer-dead-1 in tests/trim_search.test, and the logic bench (logic_bench row), which pass in CI.
+   * - 19
+     - First read after reset used as the dark read, biasing each gain high by 0.08 % (tt) to 0.25 % (ss_3v0_85c).
+     - serious
+     - The deck writer puts a primer read in front of every whole-column run and leaves it out of the samples.
+     - Every whole-column bench (trim, gain, trim_span, inl, settle, power, chain_inl) through tcl/column.tcl, in CI.
+   * - 20
+     - CMFB tails near saturation at the output extremes of finding 15.
+     - minor
+     - The CMFB senses each output and vocm through a 0.2 V level shift, and its pairs and tails run at lower overdrive.
+     - cmfb_range at every corner over the widened range, and the project row cmfb_tail_margin (at least 0.15 V). CI: 0.228 V at ss_3v0_85c.
+   * - 21
+     - inl read a column swing under 1.0 V (0.927 V at ss_3v0_85c), and settle stepped one way only.
+     - minor
+     - inl lights its brightest read for more than 1.0 V and fails below it. settle measures the dark step to -Vpre and the bright step to the top of the range and reports the slower.
+     - inl prints swing_v and settle prints step_dark_v and step_bright_v at every corner. CI: swing at least 1.083 V, steps at least -1.00 V and +1.00 V, slowest 314 ns.
+   * - 22
+     - Trim step as built, 0.557 % rather than 0.48 %.
+     - minor
+     - Budget corrected. On the extracted core the step is about 6.0 fF (0.62 %), because the extraction adds plate-edge capacitance to each unit.
+     - trim_span at every corner on the extracted core. CI: at least +3.97 % and -4.65 %.

@@ -1,6 +1,41 @@
 # okacolumn
 
-okacolumn is a trimmed correlated-double-sampling pixel column for an image-sensor readout chip on IHP SG13G2. A 3T pixel drives a cascoded column sink, and a switched-capacitor CDS stage of gain 2 samples the signal level and then the reset level onto the two sides of a fully differential folded-cascode OTA. A 4-bit feedback-capacitor trim, found once in production at 3.3 V and 27 C, holds the gain within 0.5 % of 2.000 over 3.0 to 3.6 V and -20 to 85 C, at a 2 V differential full scale. The analog blocks run on 3.3 V with sg13_hv devices and cap_cmim capacitors. The read sequencer and the trim search are synthesisable SystemVerilog on the 1.2 V core supply, and reach the switches through the kit's sg13g2_LevelUp cells.
+okacolumn is a trimmed correlated-double-sampling pixel column for an image-sensor readout chip on IHP SG13G2. A 3T pixel drives a cascoded column sink, and a switched-capacitor CDS stage of gain 2 samples the signal level and then the reset level onto the two sides of a fully differential folded-cascode OTA. A 4-bit feedback-capacitor trim, found once in production at 3.3 V and 27 C, holds the gain within 0.5 % of 2.000 over 3.0 to 3.6 V and -20 to 85 C, at a 2 V differential full scale. The analog blocks run on 3.3 V with sg13_hv devices and cap_cmim capacitors. The read sequencer and the trim search are synthesisable SystemVerilog on the 1.2 V core supply, and reach the switches through the kit's sg13g2_LevelUp cells. A real-number SystemVerilog model of the column runs in Verilator.
+
+## Results
+
+| Row | Limit | Result | Circuit | Bench, worst corner |
+|---|---|---|---|---|
+| trim_typical (production trim at tt) | at most 0.5 % | 0.257 % at code 7 | column with extracted core | trim, tt |
+| gain_error (held code, 8 dies a corner) | at most 0.5 % | 0.307 % | column with extracted core | gain, ff_3v6_m20c die 6 (tt 0.267, ss_3v0_m20c 0.238, ss_3v0_85c 0.273) |
+| trim_span_up | at least 3 % | 3.97 % | column with extracted core | trim_span, ss_3v0_85c |
+| trim_span_down | at least 3 % | 4.65 % | column with extracted core | trim_span, ss_3v0_m20c |
+| inl | at most 0.1 % FS | 0.027 % FS | column with extracted core | inl, tt; column swing at least 1.083 V (ss_3v0_85c) |
+| settling (0.1 %) | at most 500 ns | 314 ns | column with extracted core | settle, ss_3v0_85c, bright step +1.00 V (dark step -1.00 V in 227 ns) |
+| ota_dc_gain | at least 60 dB | 71.4 dB, extracted 71.4 dB | schematic OTA; extracted core | ota_ac, ss_3v0_85c in both |
+| pm_differential | at least 60 deg | 87.9 deg, extracted 86.7 deg | schematic OTA; extracted core | ota_ac, ff_3v6_m20c; extracted ss_3v0_85c |
+| pm_common_mode | at least 45 deg | 59.0 deg, extracted 49.5 deg | schematic OTA; extracted core | ota_ac, ss_3v0_m20c in both |
+| read_noise (estimate) | at most 400 uV rms | 300.8 uV rms | column with extracted core | noise, tt |
+| read_noise_stretch | at most 300 uV rms | 300.8 uV rms, missed | column with extracted core | noise, tt |
+| power | at most 1.0 mW | 0.849 mW | column with extracted core | power, tt |
+| chain_inl_stretch | at most 1 % FS | 0.129 % FS | column with extracted core | chain_inl, ff_3v6_m20c |
+| model_agreement | at most 0.1 % | 0.017 % | model against the column with extracted core | model, ff_3v6_m20c (tt 0.013, ss_3v0_m20c 0.012, ss_3v0_85c 0.010) |
+| logic_bench | 0 failures | 0 | column_ctrl RTL with the model, Verilator | logic |
+| logic_reset | 0 unknown outputs | 0 | column_ctrl RTL, Icarus | logic |
+| setup_slack_slow | at least 0 ns | 30.08 ns | routed column_ctrl | flow, slow Liberty, 5 % derate |
+| hold_slack_slow | at least 0 ns | 0.283 ns | routed column_ctrl | flow, slow Liberty, 5 % derate |
+| setup_slack_fast | at least 0 ns | 31.21 ns | routed column_ctrl | flow, fast Liberty, 5 % derate |
+| hold_slack_fast | at least 0 ns | 0.117 ns | routed column_ctrl | flow, fast Liberty, 5 % derate |
+| route_violations | 0 | 0 | routed column_ctrl | flow |
+| cmfb_tail_margin (project row) | at least 0.15 V | 0.228 V | schematic CMFB | cmfb_range, ss_3v0_85c |
+| column_settling (project row) | at most 0.4 mV | 0.237 mV | column with extracted core | gain, ss_3v0_85c, 32 dies; the CI run judged the row at tt only (0.042 mV), and the row now covers every corner |
+| column_settling_ff_hot_low_supply (project row) | at most 0.4 mV | 0.154 mV | column with extracted core | trim_span, ff at 3.0 V and 85 C |
+
+The figures come from one CI run, `.ci/run` on a fresh clone of commit 417612e with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS. signoff/pending was empty in that run, and now holds one row of the project's own that records the missed stretch figure, which gates nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The stretch row read_noise_stretch is missed by 0.8 uV and gates nothing.
+
+In the same run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc). With the trim unit fault applied to a copy, `signoff sim signoff/column.toml model --corner tt` printed dc8_ff = 1.99 fF against 46.85 fF, and both the model and the transistors trimmed to code 15 with trim_range raised.
+
+## Design
 
 ```
  light -> photodiode (pd)                                     outp, outn (0.5 pF each, ADC)
@@ -8,64 +43,52 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
          pixel_3t --col--+-- shs --||-- Cs_sig 2 pF --inp--+  ota   |
    rst_pix_b, sel       |                                 |  cmfb  +--> Vod = 2 (Vrst - Vsig) - Vpre
                         +-- shr --||-- Cs_rst 2 pF --inn--+        |
-                    col_sink (8 uA)      clr, amp         cf_trim x2 (Cf0 + code x dC)
+                    col_sink (24 uA)      clr, amp         cf_trim x2 (Cf0 + code x dC)
                                                           az: inp, inn on ref_buffer, outp-outn shorted
  iref 10 uA -> bias_gen -> ota, cmfb, col_sink          vref: vocm, vhi, vlo (preset)
  clk, rst_n, start, code_load, code_in -> column_ctrl (1.2 V) -> phase_driver (LevelUp) -> switches, code
 ```
 
-## Results
+The datasheet (doc/datasheet.rst) gives the read timing, the trim procedure, the offset and gain spread, the power by block, the model and the layout, with the plots. doc/ota_sizing.rst gives the potential distribution sizing of the OTA, doc/design_review.rst the faults found in the plan and in the built column with their fixes and runs, doc/crossings.rst the runs at the crossings of the supply and temperature ranges, and doc/failures/ one note for each design failure with its cause and fix.
 
-Every figure below comes from the schematic, with estimated wiring and plate capacitance, in the CI run of `signoff run signoff/column.toml` on the sources of this landing (the single-bench runs of `signoff sim` gave the same values). None comes from an extracted layout, because the core is not drawn yet. The limits are the specification's. The worst corner is named where the bench ran at more than one.
-
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| trim_typical (production trim, tt) | at most 0.5 % | 0.144 % at code 7 | trim, tt |
-| gain_error (held code, 8 dies a corner) | at most 0.5 % | 0.197 % | gain, ff_3v6_m20c die 8 (tt 0.181, ss_3v0_m20c 0.139, ss_3v0_85c 0.170) |
-| trim_span_up | at least 3 % | 4.15 % | trim_span, ss_3v0_m20c |
-| trim_span_down | at least 3 % | 4.15 % | trim_span, tt and ff_3v6_m20c |
-| inl | at most 0.1 % FS | 0.0154 % FS | inl, ss_3v0_m20c (lag 0.021 % FS at tt) |
-| settling (0.1 %) | at most 500 ns | 285 ns | settle, ss_3v0_85c |
-| ota_dc_gain | at least 60 dB | 71.6 dB | ota_ac, ss_3v0_m20c |
-| pm_differential | at least 60 deg | 88.9 deg | ota_ac, ff_3v6_m20c |
-| pm_common_mode | at least 45 deg | 78.8 deg | ota_ac, ss_3v0_m20c |
-| read_noise (estimate) | at most 400 uV rms (stretch 300) | 287 uV rms | noise, tt |
-| power | at most 1.0 mW | 0.768 mW | power, tt |
-| chain_inl_stretch | at most 1 % FS | 0.48 % FS | chain_inl, ff_3v6_m20c |
-
-The settling row asks for the extracted core in the stage, so its schematic figure does not close it. The model, the logic bench, the reset test and the flow rows are not built yet. signoff/pending lists each open item with its reason, and CI prints it.
+![The drawn core](doc/cds_core_layout.png)
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Tcl 8.6, gnuplot for the plots, and `signoff`, the sign-off command that this project uses for every check. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items that signoff/pending lists.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Verilator 5, Tcl 8.6, Magic and netgen with the kit's technology files, KLayout (which signoff runs for DRC), the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys, gnuplot and netpbm for the plots, and `signoff`, the sign-off command that this project uses for every check. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items that signoff/pending lists.
 
 ```
-make demo     # one whole-column read at tt: prints the samples and the gain, writes doc/column_read.png
-make check    # builds the logic, re-runs the sizing, runs the Tcl tests, then signoff run on each configuration
+make check     # builds the logic and the model, re-runs the sizing, runs the Tcl tests, draws the core,
+               # measures its kit rules, then signoff run on each configuration
+make demo      # one whole-column read at tt: prints the samples and the gain, writes doc/column_read.png
+make curves    # the gain at every trim code at each corner on the extracted core (doc/gain_vs_code.png)
+make records   # the model's 256-level ramps, kT/C check, core offset and 1024-column Monte Carlo of trim
+make flow      # column_ctrl through the stock OpenROAD flow, with its slack and power
 ```
 
-`.ci/run` installs the packages it needs and calls `make check`. `make pdm` re-sizes the OTA by the potential distribution method and rewrites pdm/ota_sizes.spice. `make curves` measures the gain at every trim code at tt and writes doc/gain_vs_code.png.
+`.ci/run` installs the packages it needs and calls `make check`. `make layout` draws the core into build/gds/cds_core.gds, `make rules` measures LU.b and the wide-line spacing on it, and `make layout-picture` writes doc/cds_core_layout.png. `make pdm` re-sizes the OTA by the potential distribution method and rewrites pdm/ota_sizes.spice. `tclsh tcl/datasheet_plots.tcl build/signoff/column/spec` writes the datasheet's INL, settling and noise plots from a signoff run of signoff/column.toml.
 
 ![Two reads at tt](doc/column_read.png)
 
 ## CPU time
 
-Measured on this machine at tt with one ngspice thread. A whole-column read takes about 20 s at the sign-off reltol of 1e-4 (the demo's two reads took 40.5 s) and about 14 s at the reltol of 1e-3 that the whole-column benches use, which moved the gain by 0.001 %.
+The CI run above took 39 min 5 s of wall time and 247 min of CPU on 8 cores, above the 30 minutes that CI aims at. The table gives the minutes that each bench's runs took in that run, eight runs at a time, so each run took longer than it would alone. The gain bench is most of it: its 32 dies each take four or five whole-column runs (the trim's codes at 3.3 V and 27 C, then the held code at the corner), each a primer, a dark and a bright read on the extracted core. The build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took 1 min 13 s together, before signoff/column.toml started.
 
-The whole CI run (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 12 min 21 s of wall time and 91 min of CPU, most of it in the gain bench's 32 dies.
-
-| Bench | CPU at tt | Wall at tt |
+| Bench | Runs | Minutes |
 |---|---|---|
-| gain (8 dies, 5 gain measurements each) | 1172 s | 157 s |
-| trim | 118 s | 119 s |
-| inl (8 reads) | 113 s | 115 s |
-| chain_inl (7 reads) | 94 s | 95 s |
-| power (3 reads) | 62 s | 62 s |
-| trim_span (2 x 2 reads) | 58 s | 58 s |
-| settle (2 reads) | 40 s | 40 s |
-| noise | 5.7 s | 5.3 s |
-| cmfb_range | 4.4 s | 4.2 s |
-| ota_ac | 2.5 s | 2.6 s |
+| gain | 32 | 153.2 |
+| model | 4 | 28.4 |
+| inl | 4 | 12.7 |
+| trim_span (with the crossing row) | 5 | 12.3 |
+| chain_inl | 4 | 10.4 |
+| settle | 4 | 9.1 |
+| trim | 1 | 4.7 |
+| power | 1 | 3.3 |
+| flow | 1 | 1.9 |
+| ota_ac, cmfb_range, noise, logic | 10 | 1.4 |
+| faults of signoff/column.toml (wall) | 3 | 4.5 |
+
+A longer time step was tried on one trim run of a tt die from that CI run: `tran 4n` took a quarter less time but moved the sampled reset level by 6.6 mV, and `tran 2n` moved it by 1.8 mV for little gain in time, so the benches keep `tran 1n`.
 
 ## Project
 
@@ -74,10 +97,13 @@ The whole CI run (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 1
 | cells/ | one hand-written SPICE subcircuit a block |
 | pdm/ | the potential distribution sizing (pdm.tcl) and the sizes it generates |
 | rtl/ | column_seq, trim_search, trim_register, column_ctrl, and the simulation wrappers |
-| tcl/ | the whole-column deck writer, the production trim, the trim stepper, the measurement library, the plot |
-| benches/ | the sign-off benches (ngspice decks and Tcl commands), the photodiode model and the column fixture |
-| tests/ | tcltest known-answer tests, their inputs in tests/cases |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
+| flow/ | the script that takes column_ctrl through the stock OpenROAD flow, its settings and its SDC |
+| model/ | the real-number column model, its command-line top and the make rules of the model and its long records |
+| tcl/ | the whole-column deck writer, the production trim (against the transistors or the model), the trim stepper, the model runner, the model's block benches, the long records, the measurement library and the plot scripts |
+| benches/ | the sign-off benches (ngspice decks, Tcl commands and the logic testbenches), the photodiode model, the column fixture, and the curves and records scripts |
+| layout/ | the Magic script that draws cds_core, its picture script, and the LU.b and wide-line spacing measurements |
+| tests/ | tcltest known-answer tests, their inputs and the planted faults in tests/cases |
+| signoff/ | the configurations of the column and of the drawn core, the copies of the locked limits, and pending |
 | doc/ | the datasheet, the OTA sizing, the design review, the crossing runs and one note for each design failure |
 
-The datasheet (doc/datasheet.rst) gives the ports, the read timing and the trim procedure.
+The datasheet (doc/datasheet.rst) is the user guide: ports, operating conditions, read timing, the trim procedure, every figure with its run, the offset and gain spread, the power by block, the model and the layout.
