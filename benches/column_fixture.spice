@@ -15,13 +15,17 @@ rrst rst_src rst_n 50
 vstart start_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vddd})
 rstart start_src start 50
 
-* trim code, loaded at the first clock after reset as fuses would be
-vload load_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vddd} {t_reset + 41n} {vddd} {t_reset + 42n} 0)
+* trim code; the deck writer drives code_load, at the first clock after reset as fuses
+* would be, and in a session again before each code that it loads
 rload load_src code_load 50
-vc0 c0_src 0 {vddd * code_bit0}
-vc1 c1_src 0 {vddd * code_bit1}
-vc2 c2_src 0 {vddd * code_bit2}
-vc3 c3_src 0 {vddd * code_bit3}
+* Each code bit is its value times a step during reset, so that the logic sees the bits
+* change: a level that stood from the operating point reached the logic only on some time
+* steps. A session sets the next code's gains while it is paused.
+vcode code_step 0 pwl(0 0 {t_reset - 20n} 0 {t_reset - 19n} {vddd})
+ec0 c0_src 0 code_step 0 {code_bit0}
+ec1 c1_src 0 code_step 0 {code_bit1}
+ec2 c2_src 0 code_step 0 {code_bit2}
+ec3 c3_src 0 code_step 0 {code_bit3}
 rc0 c0_src code_in0 50
 rc1 c1_src code_in1 50
 rc2 c2_src code_in2 50

@@ -9,7 +9,7 @@ set dir [file join $root build curves]
 file mkdir $dir
 set corners $corners::names
 
-# Measure one corner: every code with a primer, a dark and a bright read
+# Measure one corner: a primer, then a dark and a bright read at every code, in one session
 if {[llength $argv] == 1} {
     set corner [lindex $argv 0]
     set folder [file join $dir $corner]
@@ -18,11 +18,11 @@ if {[llength $argv] == 1} {
     set netlists [corners::context $corner]
     set context [dict create dir $folder tag curve \
         header [dict get $netlists header] netlist [dict get $netlists netlist]]
+    set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    set gains [production::gains_at $context $codes]
     set channel [open [file join $dir $corner.dat] w]
-    for {set code 0} {$code < 16} {incr code} {
-        set gain [production::gain_at $context $code]
+    foreach code $codes gain $gains {
         puts $channel "$code $gain"
-        flush $channel
         puts [format "code %2d  gain %.5f  error %+.3f %%" $code $gain [measure::gain_error_pct $gain]]
     }
     close $channel

@@ -15,18 +15,16 @@ if {[catch {
     set code [dict get $trimmed code]
 
     # Hold the code at the corner's supply and temperature, on the same die. At 3.3 V and
-    # 27 C that run is the trim's own run at the code, so it is not repeated.
+    # 27 C that read is the trim's own read at the code, so it is not repeated.
     if {$at_trim} {
         set gain [dict get $trimmed gain]
         dict set production::last hold,$code [dict get $production::last trim,$code]
-        set hold_log trim_code$code.log
     } else {
         set gain [production::gain_at $hold_context $code]
-        set hold_log hold_code$code.log
     }
     set trim_drawn [production::drawn_values \
-        [file join $env(SIGNOFF_DIR) trim_code$code.log] trim]
-    set hold_drawn [production::drawn_values [file join $env(SIGNOFF_DIR) $hold_log] \
+        [dict get $production::last trim,$code log] trim]
+    set hold_drawn [production::drawn_values [dict get $production::last hold,$code log] \
         [expr {$at_trim ? "trim" : "hold"}]]
 } message]} {
     puts stderr "gain: $message"

@@ -64,14 +64,14 @@ if {[catch {
     set trimmed [timed transistors_trim {production::trim $trim_context}]
     set code [dict get $trimmed code]
 
-    # Hold the code at the corner; at 3.3 V and 27 C that run is the trim's own run at the code
+    # Hold the code at the corner; at 3.3 V and 27 C that read is the trim's own read at the code
     if {$at_trim} {
         set held [dict get $trimmed gain]
     } else {
         set hold_context [dict merge $common $corner_conditions [dict create tag hold]]
         set held [timed transistors_hold {production::gain_at $hold_context $code}]
-        set trim_drawn [production::drawn_values [file join $dir trim_code$code.log] trim]
-        set hold_drawn [production::drawn_values [file join $dir hold_code$code.log] hold]
+        set trim_drawn [production::drawn_values [dict get $production::last trim,$code log] trim]
+        set hold_drawn [production::drawn_values [dict get $production::last hold,$code log] hold]
         foreach {name expression} $production::drawn {
             set in_trim [dict get $trim_drawn drawn_${name}_trim]
             set in_hold [dict get $hold_drawn drawn_${name}_hold]

@@ -1,18 +1,17 @@
 # Trim span bench
 source [file join [file dirname [file normalize [info script]]] .. tcl production.tcl]
 
-# Measure the gain at both ends of the trim code
+# Measure the gain at both ends of the trim code, in one session of reads
 set context [dict create dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) \
     netlist $env(SIGNOFF_NETLIST) tag span supply $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]
 if {[catch {
-    set gain_low_cf [production::gain_at $context 0]
-    set gain_high_cf [production::gain_at $context 15]
+    lassign [production::gains_at $context {0 15}] gain_low_cf gain_high_cf
 } message]} {
     puts stderr "trim_span: $message"
     exit 1
 }
 
-# Print the column settling of both runs
+# Print the column settling of both codes' reads
 set settle_mv 0.0
 dict for {key run} $production::last {
     set settle_mv [expr {max($settle_mv, [dict get $run settle_mv])}]

@@ -281,7 +281,7 @@ Trim
 
 Cf = Cf0 + code x dC with Cf0 = 0.961 pF (four equal pieces a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. The extraction adds plate-edge and wiring capacitance, so the model bench reads Cf0 = 0.962 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.58 %.
 
-The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C. For each code that the search asks for, it runs a primer read, a dark read and a bright read of the whole column, takes the column line where it has settled (two clocks after shs opens for the signal level, one clock after shr opens for the reset level, just before the next event that moves it), takes Vod 500 ns after amp rises, and computes the gain from the two reads. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
+The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C, in one run of the whole column. It starts with a primer read, then reads the first code that the search asks for, a dark read and a bright read. Each later code is loaded through code_load on the clock edge that starts a spacer read, which no figure uses, and is then read dark and bright. On an ss die the first read after a code load lies about 0.2 mV off at the output, and a dark read right after a bright one carries the column's lag; without the spacer the gain read about 0.02 % low, and with it the same code read the same gain twice in a row and within 0.002 % of a run of its own. The benches simulate these reads with a 2 ns time step, which moved the gain by at most 0.006 % against 1 ns on three dies and conditions; the inl, settle, power and chain_inl benches keep 1 ns, because 2 ns halved the lag that inl reads. Each read takes the column line where it has settled (two clocks after shs opens for the signal level, one clock after shr opens for the reset level, just before the next event that moves it) and Vod 500 ns after amp rises, and the gain comes from the dark and the bright read of the code. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
 
 .. image:: gain_vs_code.png
 

@@ -33,6 +33,11 @@ namespace eval column {
 
     # light control in volts for 10 nA per volt of photocurrent
     variable light_full 3.0
+
+    # A session holds up to 16 codes
+    variable session_pairs 16
+    variable sessions
+    array set sessions {count 0 markers 0}
 }
 
 # Return the start time of read number index
@@ -64,32 +69,30 @@ proc column::light_pwl {levels} {
     return "vlight light 0 pwl([join $points " "])"
 }
 
-# Write a deck of reads: levels holds the light that sets up each next read, and
-# the return value counts the reads with the primer
-proc column::deck {file args} {
-    variable root
-    variable clock
-    variable t_reset
-    variable shs_open
-    variable shr_open
-    variable amp_rise
-    variable amp_valid
-    variable sig_settled
-    variable rst_settled
-    array set option {
-        -header "" -netlist "" -code 8 -levels {0} -supply "" -logic "" -temp ""
-        -save {} -wrdata "" -extra {} -post {}
+# Build the code load: a pulse over the first clock edge after reset, which starts the
+# primer read, and one over the clock edge that starts each read in loads, where a
+# session loads its next code
+proc column::load_pwl {loads} {
+    set points [list 0 0 "{t_reset}" 0 "{t_reset + 1n}" "{vddd}" "{t_reset + 41n}" "{vddd}" \
+        "{t_reset + 42n}" 0]
+    foreach read $loads {
+        set edge [expr {[read_start $read] - 0.5e-9}]
+        set on [expr {($edge - 10e-9) * 1e9}]
+        set off [expr {($edge + 20e-9) * 1e9}]
+        lappend points [format %.6gn $on] 0 [format %.6gn [expr {$on + 1}]] "{vddd}" \
+            [format %.6gn $off] "{vddd}" [format %.6gn [expr {$off + 1}]] 0
     }
-    array set option $args
+    return "vload load_src 0 pwl([join $points " "])"
+}
 
-    # Start with a primer read that no figure uses, because the first read after
-    # reset starts from a discharged column line
-    set option(-levels) [linsert $option(-levels) 0 0]
-    set reads [expr {[llength $option(-levels)] + 1}]
-    set code $option(-code)
-
+# Return the circuit of a deck of reads: the models, the cells, the logic, the fixture,
+# the code load before each read in loads and the light of each level
+proc column::circuit {options loads} {
+    variable root
+    variable t_reset
+    set code [dict get $options -code]
     set lines [list "* whole-column reads" \
-        ".include $option(-header)" ".include $option(-netlist)"]
+        ".include [dict get $options -header]" ".include [dict get $options -netlist]"]
     foreach cell {cells/cds_stage.spice cells/column.spice \
             benches/photodiode.spice} {
         lappend lines ".include [file join $root $cell]"
@@ -107,15 +110,16 @@ proc column::deck {file args} {
     lappend lines ".model column_ctrl_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]"
 
     # Override the corner's supplies where a run asks for its own
-    if {$option(-supply) ne ""} { lappend lines ".param vdd=$option(-supply)" }
-    if {$option(-logic) ne ""} { lappend lines ".param vddd=$option(-logic)" }
+    if {[dict get $options -supply] ne ""} { lappend lines ".param vdd=[dict get $options -supply]" }
+    if {[dict get $options -logic] ne ""} { lappend lines ".param vddd=[dict get $options -logic]" }
     lappend lines [format ".param t_reset=%.4gn" [expr {$t_reset * 1e9}]]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines ".param code_bit$bit=[expr {($code >> $bit) & 1}]"
     }
     lappend lines ".include [file join $root benches/column_fixture.spice]"
-    lappend lines [light_pwl $option(-levels)]
-    lappend lines {*}$option(-extra)
+    lappend lines [load_pwl $loads]
+    lappend lines [light_pwl [dict get $options -levels]]
+    lappend lines {*}[dict get $options -extra]
 
     # Start the photodiode at its reset level, so the first read is a dark read
     lappend lines ".ic v(pd)={vdd}"
@@ -124,48 +128,108 @@ proc column::deck {file args} {
     # A 1 Tohm shunt moves a 2 pF plate by under 1 uV over a read.
     lappend lines ".option rshunt=1e12"
 
+    # KLU factors and solves the matrix in about 60 % of Sparse's time; on an ss die at
+    # 3.3 V and 27 C it gave the same gain to seven digits and the same column levels
+    # to 1 uV
+    lappend lines ".option klu"
+    return $lines
+}
 
+# Return the nodes that every run saves, and a run's own
+proc column::saved {options} {
+    return "save v(col) v(outp) v(outn) v(xcol.vhi) v(xcol.vlo) v(xcol.sel) v(vdd)\
+        v(xcol.code0) v(xcol.code1) v(xcol.code2) v(xcol.code3) [join [dict get $options -save] " "]"
+}
+
+# Return the measures of read number index: the column at both sampling instants and
+# where it has settled, and both outputs where the amplify phase has settled
+proc column::read_measures {index} {
+    variable clock
+    variable shs_open
+    variable shr_open
+    variable amp_rise
+    variable amp_valid
+    variable sig_settled
+    variable rst_settled
+    set start [read_start $index]
+    set at_shs [expr {$start + $shs_open * $clock - 1e-9}]
+    set at_shr [expr {$start + $shr_open * $clock - 1e-9}]
+    set at_vod [expr {$start + $amp_rise * $clock + $amp_valid}]
+    set at_sig_settled [expr {$start + $sig_settled * $clock - 1e-9}]
+    set at_rst_settled [expr {$start + $rst_settled * $clock - 1e-9}]
+    return [list \
+        [format "meas tran vsig_%d find v(col) at=%.6gn" $index [expr {$at_shs * 1e9}]] \
+        [format "meas tran vrst_%d find v(col) at=%.6gn" $index [expr {$at_shr * 1e9}]] \
+        [format "meas tran vsigset_%d find v(col) at=%.6gn" $index [expr {$at_sig_settled * 1e9}]] \
+        [format "meas tran vrstset_%d find v(col) at=%.6gn" $index [expr {$at_rst_settled * 1e9}]] \
+        [format "meas tran outp_%d find v(outp) at=%.6gn" $index [expr {$at_vod * 1e9}]] \
+        [format "meas tran outn_%d find v(outn) at=%.6gn" $index [expr {$at_vod * 1e9}]]]
+}
+
+# Return the measures of the preset difference vhi - vlo in read number index, and of
+# the supplies and the code that the trim array holds when it samples
+proc column::state_measures {index} {
+    variable clock
+    variable shs_open
+    variable amp_rise
+    variable amp_valid
+    set at_vpre [expr {[read_start $index] + $amp_rise * $clock + $amp_valid}]
+    set lines [list \
+        [format "meas tran vhi_%d find v(xcol.vhi) at=%.6gn" $index [expr {$at_vpre * 1e9}]] \
+        [format "meas tran vlo_%d find v(xcol.vlo) at=%.6gn" $index [expr {$at_vpre * 1e9}]] \
+        "let vpre_$index = vhi_$index - vlo_$index" "print vpre_$index"]
+    set at_code [expr {[read_start $index] + $shs_open * $clock}]
+    lappend lines [format "meas tran supply_%d find v(vdd) at=%.6gn" $index [expr {$at_code * 1e9}]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines [format "meas tran held_bit%d_%d find v(xcol.code%d) at=%.6gn" \
+            $bit $index $bit [expr {$at_code * 1e9}]]
+    }
+    return $lines
+}
+
+# Fill in the options of a deck of reads
+proc column::options {arguments} {
+    set options [dict create \
+        -header "" -netlist "" -code 8 -levels {0} -supply "" -logic "" -temp "" \
+        -save {} -wrdata "" -extra {} -post {} -step 1e-9]
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            error "column: unknown option $name"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+# Write a deck of reads: levels holds the light that sets up each next read, and
+# the return value counts the reads with the primer
+proc column::deck {file args} {
+    set options [options $args]
+
+    # Start with a primer read that no figure uses, because the first read after
+    # reset starts from a discharged column line
+    dict set options -levels [linsert [dict get $options -levels] 0 0]
+    set reads [expr {[llength [dict get $options -levels]] + 1}]
+
+    set lines [circuit $options {}]
     set stop [expr {[read_start $reads] - 10e-9}]
     lappend lines ".control" "set num_threads=1"
-    if {$option(-temp) ne ""} { lappend lines "option temp=$option(-temp)" }
-    lappend lines "save v(col) v(outp) v(outn) v(xcol.vhi) v(xcol.vlo) v(xcol.sel) v(vdd) v(xcol.code0) v(xcol.code1)\
-        v(xcol.code2) v(xcol.code3) [join $option(-save) " "]"
-    lappend lines [format "tran 1n %.6gn" [expr {$stop * 1e9}]]
+    if {[dict get $options -temp] ne ""} { lappend lines "option temp=[dict get $options -temp]" }
+    lappend lines [saved $options]
+    lappend lines [format "tran %.6gn %.6gn" [expr {[dict get $options -step] * 1e9}] [expr {$stop * 1e9}]]
     for {set index 0} {$index < $reads} {incr index} {
-        set start [read_start $index]
-        set at_shs [expr {$start + $shs_open * $clock - 1e-9}]
-        set at_shr [expr {$start + $shr_open * $clock - 1e-9}]
-        set at_vod [expr {$start + $amp_rise * $clock + $amp_valid}]
-        set at_sig_settled [expr {$start + $sig_settled * $clock - 1e-9}]
-        set at_rst_settled [expr {$start + $rst_settled * $clock - 1e-9}]
-        lappend lines \
-            [format "meas tran vsig_%d find v(col) at=%.6gn" $index [expr {$at_shs * 1e9}]] \
-            [format "meas tran vrst_%d find v(col) at=%.6gn" $index [expr {$at_shr * 1e9}]] \
-            [format "meas tran vsigset_%d find v(col) at=%.6gn" $index [expr {$at_sig_settled * 1e9}]] \
-            [format "meas tran vrstset_%d find v(col) at=%.6gn" $index [expr {$at_rst_settled * 1e9}]] \
-            [format "meas tran outp_%d find v(outp) at=%.6gn" $index [expr {$at_vod * 1e9}]] \
-            [format "meas tran outn_%d find v(outn) at=%.6gn" $index [expr {$at_vod * 1e9}]]
+        lappend lines {*}[read_measures $index]
     }
 
-    # Read back the preset difference vhi - vlo during the first measured read
-    set at_vpre [expr {[read_start 1] + $amp_rise * $clock + $amp_valid}]
-    lappend lines [format "meas tran vhi_1 find v(xcol.vhi) at=%.6gn" [expr {$at_vpre * 1e9}]] \
-        [format "meas tran vlo_1 find v(xcol.vlo) at=%.6gn" [expr {$at_vpre * 1e9}]] \
-        "let vpre_1 = vhi_1 - vlo_1" "print vpre_1"
+    # Read back the preset difference and the code during the first measured read
+    lappend lines {*}[state_measures 1]
 
     # Fail the run when the logic never started a read, as a cosimulation that did not load
     lappend lines "meas tran sel_rise when v(xcol.sel)=1.5 rise=1"
-
-    # Read back the supply and the code that the trim array holds
-    set at_code [expr {[read_start 0] + $shs_open * $clock}]
-    lappend lines [format "meas tran supply find v(vdd) at=%.6gn" [expr {$at_code * 1e9}]]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines [format "meas tran held_bit%d find v(xcol.code%d) at=%.6gn" \
-            $bit $bit [expr {$at_code * 1e9}]]
-    }
-    lappend lines {*}$option(-post)
-    if {$option(-wrdata) ne ""} {
-        lappend lines "wrdata $option(-wrdata) v(col) v(outp) v(outn) [join $option(-save) " "]"
+    lappend lines {*}[dict get $options -post]
+    if {[dict get $options -wrdata] ne ""} {
+        lappend lines "wrdata [dict get $options -wrdata] v(col) v(outp) v(outn)\
+            [join [dict get $options -save] " "]"
     }
     lappend lines ".endc" ".end"
 
@@ -221,29 +285,27 @@ proc column::simulate {deck log} {
     return [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 
-# Read a run from its log: supply, held code, and the levels and vod of each read
-# after the primer. vsig and vrst are the settled column levels, and vsig_sampled
-# and vrst_sampled the levels at the sampling instants.
-proc column::samples {log reads} {
-    set names {sel_rise supply held_bit0 held_bit1 held_bit2 held_bit3}
-    for {set index 0} {$index < $reads} {incr index} {
+# Read reads first to last of a run from its log: supply, preset difference and held code at
+# the first of them, and the levels and vod of each. vsig and vrst are the settled
+# column levels, and vsig_sampled and vrst_sampled the levels at the sampling instants.
+proc column::read_run {log first last} {
+    set names [list supply_$first vpre_$first]
+    for {set bit 0} {$bit < 4} {incr bit} { lappend names held_bit${bit}_$first }
+    for {set index $first} {$index <= $last} {incr index} {
         lappend names vsig_$index vrst_$index vsigset_$index vrstset_$index outp_$index outn_$index
     }
     set values [measure::read_log $log $names]
-    variable t_first
-    if {abs([dict get $values sel_rise] - $t_first) > 5e-9} {
-        error "column: the first read started at [dict get $values sel_rise] s, not at $t_first s ($log)"
-    }
-    set result [dict create supply [dict get $values supply]]
+    set supply [dict get $values supply_$first]
+    set result [dict create supply $supply vpre [dict get $values vpre_$first]]
     set code 0
     for {set bit 0} {$bit < 4} {incr bit} {
-        if {[dict get $values held_bit$bit] > [dict get $values supply] / 2} {
+        if {[dict get $values held_bit${bit}_$first] > $supply / 2} {
             incr code [expr {1 << $bit}]
         }
     }
     dict set result code $code
     set reads_list {}
-    for {set index 1} {$index < $reads} {incr index} {
+    for {set index $first} {$index <= $last} {incr index} {
         lappend reads_list [dict create \
             vsig [dict get $values vsigset_$index] \
             vrst [dict get $values vrstset_$index] \
@@ -255,9 +317,236 @@ proc column::samples {log reads} {
     return $result
 }
 
+# Check that the logic started the first read on time
+proc column::check_started {log} {
+    variable t_first
+    set started [dict get [measure::read_log $log {sel_rise}] sel_rise]
+    if {abs($started - $t_first) > 5e-9} {
+        error "column: the first read started at $started s, not at $t_first s ($log)"
+    }
+}
+
+# Read a run of a deck from its log: every read after the primer
+proc column::samples {log reads} {
+    check_started $log
+    return [read_run $log 1 [expr {$reads - 1}]]
+}
+
 # Gain from a dark read and the bright read after it
 proc column::gain_of {dark bright} {
     return [measure::gain \
         [dict get $dark vsig] [dict get $dark vrst] [dict get $dark vod] \
         [dict get $bright vsig] [dict get $bright vrst] [dict get $bright vod]]
+}
+
+# A session: one ngspice run that reads a die at several codes. It starts with a primer
+# read and the first code's dark and bright reads; each later code is loaded in the idle
+# clock before a spacer read that no figure uses, then read dark and bright. A tester
+# would discard that read: the first read after a code load lies about 0.2 mV off at the
+# output, and a dark read after a bright one carries the column's lag. ngspice runs in
+# pipe mode and pauses after each bright read, where it takes the next code.
+
+# Return the index of the dark read of a session's pair; its bright read follows it
+proc column::session_dark {pair} {
+    return [expr {1 + 3 * $pair}]
+}
+
+# Open a session; it starts with its first pair. Options as for column::deck, with
+# -level for the bright reads in place of -levels.
+proc column::session_open {base args} {
+    variable sessions
+    variable session_pairs
+    set level 0
+    set rest {}
+    foreach {name value} $args {
+        if {$name eq "-level"} { set level $value } else { lappend rest $name $value }
+    }
+    set options [options $rest]
+
+    # Light the read after each dark read, and load the code before each spacer
+    set reads [expr {[session_dark $session_pairs] - 1}]
+    set levels [lrepeat $reads 0]
+    set loads {}
+    for {set pair 0} {$pair < $session_pairs} {incr pair} {
+        lset levels [session_dark $pair] $level
+        if {$pair > 0} { lappend loads [expr {[session_dark $pair] - 1}] }
+    }
+    dict set options -levels $levels
+    set handle [incr sessions(count)]
+    set sessions($handle) [dict create base $base options $options loads $loads \
+        reads $reads pairs 0 channel "" log $base.log]
+    return $handle
+}
+
+# Send commands to the session's ngspice, copy what it prints to the log, and return it
+# once it has done them all. A session whose ngspice stops using the CPU before that
+# is stopped, as column::run_once stops a run.
+proc column::session_send {handle commands} {
+    variable sessions
+    variable stall_polls
+    variable poll_ms
+    set channel [dict get $sessions($handle) channel]
+    set marker "column_session_done_[incr sessions(markers)]"
+    foreach command $commands { puts $channel $command }
+    puts $channel "echo $marker"
+    flush $channel
+
+    set log [open [dict get $sessions($handle) log] a]
+    set printed {}
+    set pid [lindex [pid $channel] 0]
+    set last -1
+    set idle 0
+    set waited 0
+    set before ""
+    try {
+        while {1} {
+            while {[gets $channel line] >= 0} {
+                # ngspice reports the pause at a stop that it met as doAnalyses and the
+                # stored message, which on the first pause is the operating point's
+                # iteration limit from before its gmin stepping; say that it is the pause
+                if {[regexp {^\s*doAnalyses:} $line] && [regexp {condition met: stop} $before]} {
+                    set line "column: the run paused at its stop (ngspice: [string trim $line])"
+                }
+                puts $log $line
+                if {[string trim $line] eq $marker} { return $printed }
+                lappend printed $line
+                if {[string trim $line] ne ""} { set before $line }
+            }
+            if {[eof $channel]} {
+                error "column: ngspice ended during a session (see [dict get $sessions($handle) log])"
+            }
+            after 20
+            if {[incr waited 20] < $poll_ms} { continue }
+            set waited 0
+            if {[catch {open /proc/$pid/stat} stat]} {
+                error "column: ngspice ended during a session (see [dict get $sessions($handle) log])"
+            }
+            set fields [split [read $stat]]
+            close $stat
+            set used [expr {[lindex $fields 13] + [lindex $fields 14]}]
+            if {$used == $last} {
+                if {[incr idle] >= $stall_polls} {
+                    catch {exec kill -9 $pid}
+                    error "column: ngspice stopped using the CPU in a session and was stopped (see [dict get $sessions($handle) log])"
+                }
+            } else {
+                set idle 0
+            }
+            set last $used
+        }
+    } finally {
+        close $log
+    }
+}
+
+# Fail on what voids a part of a session, and return the number of the stop it met
+proc column::session_check {handle printed} {
+    variable sessions
+    set log [dict get $sessions($handle) log]
+    foreach line $printed {
+        foreach pattern {"Timestep too small" "simulation(s) aborted" "Error:" "mismatched XSPICE"} {
+            if {[string first $pattern $line] >= 0} {
+                error "column: ngspice reported '$pattern' in a session (see $log)"
+            }
+        }
+        if {[regexp {^\s*doAnalyses:} $line]} {
+            error "column: ngspice reported '[string trim $line]' in a session (see $log)"
+        }
+    }
+    foreach line $printed {
+        if {[regexp {^\s*(\d+)\s*:\s*condition met: stop} $line -> number]} {
+            return $number
+        }
+    }
+    error "column: a session's run ended before its stop (see $log)"
+}
+
+# Read the die at a code: a dark and a bright read, after the primer in the first pair.
+# Returns what column::samples returns for the pair, with the log.
+proc column::session_pair {handle code} {
+    variable sessions
+    variable session_pairs
+    variable clock
+    variable amp_rise
+    variable amp_valid
+    set state $sessions($handle)
+    set options [dict get $state options]
+    set pair [dict get $state pairs]
+    if {$pair >= $session_pairs} {
+        error "column: a session holds at most $session_pairs codes"
+    }
+    set dark [session_dark $pair]
+    set bright [expr {$dark + 1}]
+    set stop [expr {[read_start $bright] + ($amp_rise * $clock + $amp_valid) + 5e-9}]
+    set log [dict get $state log]
+
+    set commands {}
+    if {$pair == 0} {
+        # Write the circuit with this code and every later code load, and start ngspice
+        dict set options -code $code
+        set file [dict get $state base].sp
+        set channel [open $file w]
+        puts $channel [join [concat [circuit $options [dict get $state loads]] [list ".end"]] \n]
+        close $channel
+        close [open $log w]
+        set channel [open [list | ngspice -p $file 2>@1] r+]
+        fconfigure $channel -blocking 0 -buffering line
+        dict set state channel $channel
+        set sessions($handle) $state
+        set last [read_start [dict get $state reads]]
+        if {[dict get $options -temp] ne ""} { lappend commands "option temp=[dict get $options -temp]" }
+        lappend commands [saved $options] [format "stop when time > %.6gn" [expr {$stop * 1e9}]] \
+            [format "tran %.6gn %.6gn" [expr {[dict get $options -step] * 1e9}] [expr {($last - 10e-9) * 1e9}]]
+    } else {
+        # Set the next code's bits while paused; the load pulse before the pair's first
+        # read takes them into the trim register
+        lappend commands "delete [dict get $state stop]"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend commands "alter ec$bit gain=[expr {($code >> $bit) & 1}]"
+        }
+        lappend commands [format "stop when time > %.6gn" [expr {$stop * 1e9}]] "resume"
+    }
+    set started [clock milliseconds]
+    set number [session_check $handle [session_send $handle $commands]]
+    dict set state stop $number
+
+    # Measure the pair
+    set measures {}
+    if {$pair == 0} {
+        lappend measures {*}[read_measures 0] "meas tran sel_rise when v(xcol.sel)=1.5 rise=1"
+    }
+    lappend measures {*}[read_measures $dark] {*}[read_measures $bright] {*}[state_measures $dark]
+    session_send $handle $measures
+    if {$pair == 0} { check_started $log }
+    set run [read_run $log $dark $bright]
+    dict set state pairs [expr {$pair + 1}]
+    set sessions($handle) $state
+    dict set run log $log
+    dict set run seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $run
+}
+
+# Close a session: print what -post asks for, unless it closes on an error, and end ngspice
+proc column::session_close {handle {post 1}} {
+    variable sessions
+    set channel [dict get $sessions($handle) channel]
+    try {
+        set lines [dict get $sessions($handle) options -post]
+        if {$post && $channel ne "" && [llength $lines] > 0} {
+            session_send $handle $lines
+        }
+    } finally {
+        if {$channel ne ""} {
+            set pid [lindex [pid $channel] 0]
+            catch {puts $channel quit; flush $channel}
+            # Wait up to ten seconds for ngspice to end, then stop it
+            for {set wait 0} {$wait < 500 && ![eof $channel]} {incr wait} {
+                catch {read $channel}
+                after 20
+            }
+            if {![eof $channel]} { catch {exec kill -9 $pid} }
+            catch {close $channel}
+        }
+        unset sessions($handle)
+    }
 }

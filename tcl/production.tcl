@@ -79,21 +79,13 @@ proc production::target {context} {
     return $target
 }
 
-# Measure the column gain at one code: a dark read, then a bright read
-#   context  dict: dir, tag, and for the transistors header, netlist and optional supply,
-#            logic and temp; for the model target model and parameters (a parameter file)
-proc production::gain_at {context code} {
+# Open a session of reads of the die for a context (see column::session_open)
+proc production::session {context base} {
     variable light_bright
     variable drawn
-    if {[target $context] eq "model"} {
-        return [model_gain_at $context $code]
-    }
     if {$drawn eq ""} { choose_drawn [dict get $context netlist] }
-    set dir [dict get $context dir]
-    set tag [dict get $context tag]
-    set base [file join $dir "${tag}_code$code"]
     set options [list -header [dict get $context header] -netlist [dict get $context netlist] \
-        -code $code -levels [list $light_bright]]
+        -level $light_bright]
     foreach key {supply logic temp} {
         if {[dict exists $context $key]} { lappend options -$key [dict get $context $key] }
     }
@@ -101,30 +93,77 @@ proc production::gain_at {context code} {
         "* reltol 1e-3 moved the gain by 0.001 % against 1e-4 at tt and runs in two thirds of the time." \
         "* XSPICE cuts trtol to 1, and xtrtol 7 puts it back: the gain moved by 0.002 % at ss_3v0_85c" \
         "* and the run took a fifth less time." \
-        ".option reltol=1e-3 xtrtol=7"] -post [drawn_lines $tag]
-    set reads [column::deck $base.sp {*}$options]
-    set seconds [column::simulate $base.sp $base.log]
-    set run [column::samples $base.log $reads]
-    check_run $base.log $run $code $context
-    set reads [dict get $run reads]
-    set dark [lindex $reads 0]
-    set bright [lindex $reads 1]
+        ".option reltol=1e-3 xtrtol=7"] -post [drawn_lines [dict get $context tag]]
+
+    # A 2 ns time step moved the gain by 0.0005 to 0.006 % against 1 ns and the sampled
+    # less settled column difference by under 4 uV on an ss die at 3.3 V, 27 C and at
+    # 3.0 V, 85 C, and on an ff die at 3.6 V, -20 C, and runs in four fifths of the time.
+    # It moves every column level alike by about 2 mV, through the pixel's reset kick,
+    # which no figure taken from these reads uses.
+    lappend options -step 2e-9
+    return [column::session_open [file join [dict get $context dir] $base] {*}$options]
+}
+
+# Run a script in the caller's frame with a session open, and close the session after it
+proc production::within {handle script} {
+    try {
+        set result [uplevel 1 $script]
+    } on error {message options} {
+        column::session_close $handle 0
+        return -options $options $message
+    }
+    column::session_close $handle
+    return $result
+}
+
+# Measure the column gain at one code: a dark read, then a bright read
+#   context  dict: dir, tag, and for the transistors header, netlist and optional supply,
+#            logic and temp, and session to read on in an open session; for the model
+#            target model and parameters (a parameter file)
+proc production::gain_at {context code} {
+    if {[target $context] eq "model"} {
+        return [model_gain_at $context $code]
+    }
+    if {[dict exists $context session]} {
+        return [session_gain $context [dict get $context session] $code]
+    }
+    set handle [session $context "[dict get $context tag]_code$code"]
+    set gain [within $handle {session_gain $context $handle $code}]
+    return $gain
+}
+
+# Measure the gains at several codes of the die in one session, in order
+proc production::gains_at {context codes} {
+    if {[target $context] eq "model"} {
+        return [lmap code $codes { model_gain_at $context $code }]
+    }
+    set handle [session $context "[dict get $context tag]_codes"]
+    return [within $handle {lmap code $codes { session_gain $context $handle $code }}]
+}
+
+# Read the die at a code in a session and return the gain
+proc production::session_gain {context handle code} {
+    set run [column::session_pair $handle $code]
+    set log [dict get $run log]
+    check_run $log $run $code $context
+    lassign [dict get $run reads] dark bright
     set gain [column::gain_of $dark $bright]
 
     # Keep what the gain bench prints besides the gain: the dark-level offset and
     # how far the sampled column difference lies from the settled one
     variable last
-    set vpre [dict get [measure::read_log $base.log {vpre_1}] vpre_1]
     set settle_mv 0.0
     foreach read [list $dark $bright] {
         set settled [expr {[dict get $read vrst] - [dict get $read vsig]}]
         set sampled [expr {[dict get $read vrst_sampled] - [dict get $read vsig_sampled]}]
         set settle_mv [expr {max($settle_mv, 1e3 * abs($sampled - $settled))}]
     }
-    dict set last $tag,$code [dict create \
-        offset_mv [expr {1e3 * ([dict get $dark vod] + $vpre)}] settle_mv $settle_mv]
+    set tag [dict get $context tag]
+    dict set last $tag,$code [dict create log $log \
+        offset_mv [expr {1e3 * ([dict get $dark vod] + [dict get $run vpre])}] settle_mv $settle_mv]
     puts [format "production: %s code %d  G = %.6f  sampled-settled %.3f mV  (%.1f s)" \
-        $tag $code $gain $settle_mv $seconds]
+        $tag $code $gain $settle_mv [dict get $run seconds]]
+    flush stdout
     return $gain
 }
 
@@ -177,9 +216,16 @@ proc production::drawn_values {log tag} {
     return [measure::read_log $log $names]
 }
 
-# Find the trim code of a die with the compiled trim search
+# Find the trim code of a die with the compiled trim search. On the transistors, one
+# session reads the die at every code that the search asks for.
 proc production::trim {context} {
-    set result [trim::search [list production::gain_at $context]]
+    if {[target $context] eq "model"} {
+        set result [trim::search [list production::gain_at $context]]
+    } else {
+        set handle [session $context "[dict get $context tag]_search"]
+        set result [within $handle {trim::search \
+            [list production::gain_at [dict merge $context [dict create session $handle]]]}]
+    }
     set code [dict get $result code]
     set gain [lindex [dict get $result gains] [lsearch -exact [dict get $result codes] $code]]
     dict set result gain $gain
