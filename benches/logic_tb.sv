@@ -84,43 +84,9 @@ module logic_tb;
 
     int failures = 0;
 
-    column_ctrl dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .trim_start (trim_start),
-        .trim_step  (trim_step),
-        .gain_high  (gain_high),
-        .code_load  (code_load),
-        .code_in    (code_in),
-        .sel        (sel),
-        .rst_pix    (rst_pix),
-        .clr        (clr),
-        .az         (az),
-        .pre        (pre),
-        .shs        (shs),
-        .shr        (shr),
-        .amp        (amp),
-        .code       (code),
-        .busy       (busy),
-        .trim_done  (trim_done),
-        .trim_range (trim_range)
-    );
+    column_ctrl dut (.*);
 
-    column_model column (
-        .sel      (sel),
-        .rst_pix  (rst_pix),
-        .clr      (clr),
-        .az       (az),
-        .pre      (pre),
-        .shs      (shs),
-        .shr      (shr),
-        .amp      (amp),
-        .code     (code),
-        .exposure (exposure),
-        .col      (col),
-        .vod      (vod)
-    );
+    column_model column (.*);
 
     always #HALF_PERIOD clk = ~clk;
 

@@ -33,42 +33,16 @@ module column_run;
 
     // Hold the trim search idle, because the production procedure steps its own copy
     column_ctrl control (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
         .trim_start (1'b0),
         .trim_step  (1'b0),
         .gain_high  (1'b0),
-        .code_load  (code_load),
-        .code_in    (code_in),
-        .sel        (sel),
-        .rst_pix    (rst_pix),
-        .clr        (clr),
-        .az         (az),
-        .pre        (pre),
-        .shs        (shs),
-        .shr        (shr),
-        .amp        (amp),
-        .code       (code),
         .busy       (),
         .trim_done  (),
-        .trim_range ()
+        .trim_range (),
+        .*
     );
 
-    column_model column (
-        .sel      (sel),
-        .rst_pix  (rst_pix),
-        .clr      (clr),
-        .az       (az),
-        .pre      (pre),
-        .shs      (shs),
-        .shr      (shr),
-        .amp      (amp),
-        .code     (code),
-        .exposure (exposure),
-        .col      (col),
-        .vod      (vod)
-    );
+    column_model column (.*);
 
     initial clk = 1'b0;
     always #20 clk = ~clk;

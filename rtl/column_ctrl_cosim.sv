@@ -32,18 +32,7 @@ module column_ctrl_cosim (
         .gain_high  (1'b0),
         .code_load  (din[4]),
         .code_in    (din[3:0]),
-        .sel        (sel),
-        .rst_pix    (rst_pix),
-        .clr        (clr),
-        .az         (az),
-        .pre        (pre),
-        .shs        (shs),
-        .shr        (shr),
-        .amp        (amp),
-        .code       (code),
-        .busy       (busy),
-        .trim_done  (trim_done),
-        .trim_range (trim_range)
+        .*
     );
 
     assign dout = {sel, rst_pix, clr, az, pre, shs, shr, amp, code};
