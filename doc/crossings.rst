@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-The four sign-off corners tie the supply and the temperature to the process. The runs below put the shortest bench of each changed block, and the gain bench, at the other combinations that the specification's ranges allow (3.0 to 3.6 V, -20 to 85 C), to find a block that stops working there. They were run once, outside CI, on commit d3abd2c with ``signoff sim`` and its ``--at`` option. Every figure up to the last section comes from the schematic, with the estimated wiring capacitance of the benches, and none from the extracted core (``--schematic``). The last section gives the runs on commit 317440a, which mended the one case that missed, with the extracted core. A process corner keeps its own passives (bcs with ff, wcs with ss, typical with tt) in every table except the one for passives against transistors.
+The four sign-off corners tie the supply and the temperature to the process. The runs below put the shortest bench of each changed block, and the gain bench, at the other combinations that the specification's ranges allow (3.0 to 3.6 V, -20 to 85 C), to find a block that stops working there. They were run once, outside CI, with ``signoff sim`` and its ``--at`` option, on an earlier revision of this work, committed then as d3abd2c, which is not in this history. The runs were not repeated after later changes of the circuit, except for the two mends named in the last section. Every figure up to the last section comes from the schematic, with the estimated wiring capacitance of the benches, and none from the extracted core (``--schematic``). The last section gives the runs on the revision that mended the one case that missed (committed then as 317440a, not in this history), with the extracted core. A process corner keeps its own passives (bcs with ff, wcs with ss, typical with tt) in every table except the one for passives against transistors.
 
 You can repeat a row with the command below, where CORNER is the sign-off corner that carries the row's process and passives (ff_3v6_m20c, ss_3v0_m20c, ss_3v0_85c or tt).
 
@@ -305,8 +305,8 @@ The table follows the photodiode against vdd from the reset of the primer read, 
 
 The photodiode is left 0.1 V or more above vdd when rst_n releases it, and the follower lifts it further while sel is low between reads. The waveforms point to the reset PMOS, which conducts from a photodiode above vdd back to vdd, hardly at ss and -20 C but strongly at ff and 85 C. There the photodiode falls by 1.7 mV in the clock after shr samples the reset level, and the next signal level starts 0.13 V lower on the photodiode. The same loss gives the dark offset of 0.10 V on the column (207 mV in Vod) at ff, 3.0 V and 85 C.
 
-Mended on commit 317440a
-~~~~~~~~~~~~~~~~~~~~~~~~
+Mended in the revision after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reset now reaches the pixel through a row line of about 20 kohm and 1 pF (cells/column.spice), whose slow rising edge turns the reset PMOS off gradually, so that its channel charge drains to vdd instead of lifting the photodiode. The three cases that missed were run again on that commit, this time with the extracted core, and the case at ff, 3.0 V and 85 C is kept in CI as the project row column_settling_ff_hot_low_supply (trim_span).
 
@@ -341,7 +341,7 @@ The reset now reaches the pixel through a row line of about 20 kohm and 1 pF (ce
 Reset row line of 5 kohm
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reset row line was later cut to about 5 kohm (commit 21faee9), because 20 kohm left a bright photodiode short of a full reset at ss_3v0_85c. In the CI run of commit 417612e, with the extracted core, the project row column_settling_ff_hot_low_supply gave 0.154 mV at ff, 3.0 V and 85 C (trim_span), and inl gave a lag of 0.029 % of full scale at ss_3v0_85c. The other crossings of this section were not run again with the shorter line.
+The reset row line was later cut to about 5 kohm (cells/column.spice, xrrow), because 20 kohm left a bright photodiode short of a full reset at ss_3v0_85c. In the CI run of commit 417612e, with the extracted core, the project row column_settling_ff_hot_low_supply gave 0.154 mV at ff, 3.0 V and 85 C (trim_span), and inl gave a lag of 0.029 % of full scale at ss_3v0_85c. The other crossings of this section were not run again with the shorter line.
 
 Run time
 --------

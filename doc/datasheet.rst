@@ -285,7 +285,7 @@ The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 
 
 .. image:: gain_vs_code.png
 
-The curves come from `make curves` on the circuit of commit 65cc3ae: every code at each corner, on a die without mismatch, with the extracted core. The gain at code 0 lies 3.97 % (ss_3v0_85c) to 4.02 % (tt) above 2.000 and the gain at code 15 4.65 % (ss_3v0_m20c) to 4.79 % (ff_3v6_m20c) below it. Code 7 is the trimmed code at tt and at both ss corners, with the held gain 0.23 to 0.27 % below 2.000, and code 6 at ff_3v6_m20c.
+The curves come from `make curves` on commit 628160d: every code at each corner, read in one session a corner (a primer, then a spacer, a dark and a bright read a code) on a die without mismatch, with the extracted core. The gain at code 0 lies 3.97 % (ss_3v0_85c) to 4.02 % (tt) above 2.000 and the gain at code 15 4.66 % (ss_3v0_m20c) to 4.80 % (ff_3v6_m20c) below it. Code 7 is the trimmed code at tt and at both ss corners, with the gain 0.23 to 0.26 % below 2.000, and code 6 at ff_3v6_m20c, 0.28 % above it.
 
 Linearity and dynamic range
 ---------------------------
