@@ -143,7 +143,7 @@ The column sink carries 24 uA, so that the pixel follower settles the column lin
 Results
 -------
 
-The figures below come from one CI run, `.ci/run` on a fresh clone of commit 417612e, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit e62bc44, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -156,14 +156,14 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 417
      - Bench, worst corner
    * - trim_typical (production trim at tt)
      - at most 0.5 %
-     - 0.257 % at code 7
+     - 0.255 % at code 7
      - column with extracted core
      - trim, tt
    * - gain_error (held code, 8 dies a corner)
      - at most 0.5 %
-     - 0.307 %
+     - 0.311 %
      - column with extracted core
-     - gain, ff_3v6_m20c die 6 (tt 0.267, ss_3v0_m20c 0.238, ss_3v0_85c 0.273)
+     - gain, ff_3v6_m20c die 6 (tt 0.265, ss_3v0_m20c 0.233, ss_3v0_85c 0.271)
    * - trim_span_up
      - at least 3 %
      - 3.97 %
@@ -171,7 +171,7 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 417
      - trim_span, ss_3v0_85c
    * - trim_span_down
      - at least 3 %
-     - 4.65 %
+     - 4.66 %
      - column with extracted core
      - trim_span, ss_3v0_m20c
    * - inl
@@ -221,9 +221,9 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 417
      - chain_inl, ff_3v6_m20c
    * - model_agreement
      - at most 0.1 %
-     - 0.017 %
+     - 0.012 %
      - model against the column with extracted core
-     - model, ff_3v6_m20c (tt 0.013, ss_3v0_m20c 0.012, ss_3v0_85c 0.010)
+     - model, ff_3v6_m20c (tt 0.012, ss_3v0_m20c 0.009, ss_3v0_85c 0.009)
    * - logic_bench
      - 0 failures
      - 0
@@ -268,10 +268,10 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 417
      - at most 0.4 mV
      - 0.237 mV
      - column with extracted core
-     - gain, ss_3v0_85c, 32 dies; the CI run judged the row at tt only (0.042 mV), and the row now covers every corner
+     - gain, ss_3v0_85c die 7, 32 dies (tt 0.045, ss_3v0_m20c 0.111, ff_3v6_m20c 0.037)
    * - column_settling_ff_hot_low_supply (project row)
      - at most 0.4 mV
-     - 0.154 mV
+     - 0.150 mV
      - column with extracted core
      - trim_span, ff at 3.0 V and 85 C
 
@@ -313,7 +313,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Offset and gain spread
 ----------------------
 
-The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf) times the OTA input offset. It is the same in every read of a die and leaves the gain alone. In the CI run the dark-level Vod + Vpre of the 32 mismatch dies of the gain bench (8 a corner) had a sigma of 11.0 to 11.7 mV at each corner and ranged from -19.1 to +16.5 mV in all. Remove it with a dark read of each column (optical-black rows) after the ADC, and give the ADC the output range plus about +/-60 mV.
+The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf) times the OTA input offset. It is the same in every read of a die and leaves the gain alone. In the CI run the dark-level Vod + Vpre of the 32 mismatch dies of the gain bench (8 a corner) had a sigma of 11.0 to 11.7 mV at each corner and ranged from -18.9 to +16.4 mV in all. Remove it with a dark read of each column (optical-black rows) after the ADC, and give the ADC the output range plus about +/-60 mV.
 
 .. image:: mc_gain.png
 
@@ -401,15 +401,15 @@ The model bench derives every parameter from block benches at its corner, at 3.3
      - 7 / 7
      - 6 / 6
    * - held gain, model / transistors
-     - 1.99513 / 1.99487
-     - 1.99563 / 1.99539
-     - 1.99490 / 1.99470
-     - 2.00591 / 2.00557
+     - 1.99513 / 1.99490
+     - 1.99563 / 1.99545
+     - 1.99490 / 1.99473
+     - 2.00591 / 2.00567
    * - gain_diff_pct
-     - 0.013
      - 0.012
-     - 0.010
-     - 0.017
+     - 0.009
+     - 0.009
+     - 0.012
    * - Cs, Cf0 (pF)
      - 2.000, 0.962
      - 2.199, 1.057
@@ -470,6 +470,6 @@ The OTA offset is not stored, so every column carries a fixed offset (sigma abou
 
 The model's OTA gain does not depend on the output level, so its ramps carry no static nonlinearity, and its offset holds only the core's input offset. Use the transistor benches for INL and for the offset spread of a whole column.
 
-The dark read after the brightest read of inl lies 0.029 % of full scale above a dark read after a dark one at ss_3v0_85c in the CI run (0.003 to 0.005 % at the other corners). No row of the specification judges this lag.
+The dark read after the brightest read of inl lies 0.029 % of full scale above a dark read after a dark one at ss_3v0_85c in the CI run (0.003 to 0.004 % at the other corners). No row of the specification judges this lag.
 
 The design is signed off on the four corners of the specification's check and on one crossing (fast process at 3.0 V and 85 C) that a project row holds. The other crossings were run once outside CI, as doc/crossings.rst records. column_ctrl's own power is not in the power row's figure.

@@ -61,7 +61,7 @@ The plan of the column was read against the specification before design work beg
      - CI time. The gain row at about 14 reads a die, with the other benches, runs 30 to 45 minutes.
      - serious (estimate)
      - About 10 reads a die and a CPU table measured at tt.
-     - The README records the CPU time of each bench and of the whole CI run. The last CI run took 39 min on 8 cores, above the 30 minute aim, with the gain bench at 12 to 15 reads a die (a primer, a dark and a bright read for each trim code and, away from 3.3 V and 27 C, for the held code).
+     - The README records the CPU time of each bench and of the whole CI run. The last CI run took 21 min 46 s on 8 cores, within the 30 minute aim. The trim reads a die in one session (a primer, then a spacer, a dark and a bright read for each code), the gain reads run with a 2 ns time step, and every whole-column deck with the KLU solver. The CI run before those changes, with a run of its own for every code, took 39 min.
    * - 11
      - Settling at ss_3v0_85c. The slew current per side is I_tail/2, so a 1 V move took 130 ns against 100 ns.
      - minor
@@ -131,7 +131,7 @@ That change and the built column were then read by a reviewer who had no part in
      - Column line not settled at the sampling instants, 2.5 mV (tt) and 5.8 mV (ss_3v0_85c) on a dark read, while every bench read col there.
      - serious
      - A 24 uA column sink, 14 clocks of shs and 13 of shr (the hard reset takes three), and the settled levels taken just before the next event that moves the line. The reset row line turns the reset PMOS off slowly, so that the reset level does not leak at fast, hot corners.
-     - The project rows column_settling (gain bench, every die and corner) and column_settling_ff_hot_low_supply (trim_span at ff, 3.0 V, 85 C), each at most 0.4 mV. CI: 0.042 mV at tt, where the row was then judged, and at most 0.237 mV printed by the gain bench at ss_3v0_85c; 0.154 mV at the crossing.
+     - The project rows column_settling (gain bench, every die and corner) and column_settling_ff_hot_low_supply (trim_span at ff, 3.0 V, 85 C), each at most 0.4 mV. CI: at most 0.237 mV (ss_3v0_85c), judged at every corner; 0.150 mV at the crossing.
    * - 18
      - Phase order at az opening. The clear-kick RC slowed the az driver, and pre opened 0.1 to 0.2 ns before az.
      - serious
@@ -156,4 +156,4 @@ That change and the built column were then read by a reviewer who had no part in
      - Trim step as built, 0.557 % rather than 0.48 %.
      - minor
      - Budget corrected. On the extracted core the step is about 6.0 fF (0.62 %), because the extraction adds plate-edge capacitance to each unit.
-     - trim_span at every corner on the extracted core. CI: at least +3.97 % and -4.65 %.
+     - trim_span at every corner on the extracted core. CI: at least +3.97 % and -4.66 %.

@@ -6,10 +6,10 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 
 | Row | Limit | Result | Circuit | Bench, worst corner |
 |---|---|---|---|---|
-| trim_typical (production trim at tt) | at most 0.5 % | 0.257 % at code 7 | column with extracted core | trim, tt |
-| gain_error (held code, 8 dies a corner) | at most 0.5 % | 0.307 % | column with extracted core | gain, ff_3v6_m20c die 6 (tt 0.267, ss_3v0_m20c 0.238, ss_3v0_85c 0.273) |
+| trim_typical (production trim at tt) | at most 0.5 % | 0.255 % at code 7 | column with extracted core | trim, tt |
+| gain_error (held code, 8 dies a corner) | at most 0.5 % | 0.311 % | column with extracted core | gain, ff_3v6_m20c die 6 (tt 0.265, ss_3v0_m20c 0.233, ss_3v0_85c 0.271) |
 | trim_span_up | at least 3 % | 3.97 % | column with extracted core | trim_span, ss_3v0_85c |
-| trim_span_down | at least 3 % | 4.65 % | column with extracted core | trim_span, ss_3v0_m20c |
+| trim_span_down | at least 3 % | 4.66 % | column with extracted core | trim_span, ss_3v0_m20c |
 | inl | at most 0.1 % FS | 0.027 % FS | column with extracted core | inl, tt; column swing at least 1.083 V (ss_3v0_85c) |
 | settling (0.1 %) | at most 500 ns | 314 ns | column with extracted core | settle, ss_3v0_85c, bright step +1.00 V (dark step -1.00 V in 227 ns) |
 | ota_dc_gain | at least 60 dB | 71.4 dB, extracted 71.4 dB | schematic OTA; extracted core | ota_ac, ss_3v0_85c in both |
@@ -19,7 +19,7 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 | read_noise_stretch | at most 300 uV rms | 300.8 uV rms, missed | column with extracted core | noise, tt |
 | power | at most 1.0 mW | 0.849 mW | column with extracted core | power, tt |
 | chain_inl_stretch | at most 1 % FS | 0.129 % FS | column with extracted core | chain_inl, ff_3v6_m20c |
-| model_agreement | at most 0.1 % | 0.017 % | model against the column with extracted core | model, ff_3v6_m20c (tt 0.013, ss_3v0_m20c 0.012, ss_3v0_85c 0.010) |
+| model_agreement | at most 0.1 % | 0.012 % | model against the column with extracted core | model, ff_3v6_m20c (tt 0.012, ss_3v0_m20c 0.009, ss_3v0_85c 0.009) |
 | logic_bench | 0 failures | 0 | column_ctrl RTL with the model, Verilator | logic |
 | logic_reset | 0 unknown outputs | 0 | column_ctrl RTL, Icarus | logic |
 | setup_slack_slow | at least 0 ns | 30.08 ns | routed column_ctrl | flow, slow Liberty, 5 % derate |
@@ -28,10 +28,10 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 | hold_slack_fast | at least 0 ns | 0.117 ns | routed column_ctrl | flow, fast Liberty, 5 % derate |
 | route_violations | 0 | 0 | routed column_ctrl | flow |
 | cmfb_tail_margin (project row) | at least 0.15 V | 0.228 V | schematic CMFB | cmfb_range, ss_3v0_85c |
-| column_settling (project row) | at most 0.4 mV | 0.237 mV | column with extracted core | gain, ss_3v0_85c, 32 dies; the CI run judged the row at tt only (0.042 mV), and the row now covers every corner |
-| column_settling_ff_hot_low_supply (project row) | at most 0.4 mV | 0.154 mV | column with extracted core | trim_span, ff at 3.0 V and 85 C |
+| column_settling (project row) | at most 0.4 mV | 0.237 mV | column with extracted core | gain, ss_3v0_85c die 7, 32 dies (tt 0.045, ss_3v0_m20c 0.111, ff_3v6_m20c 0.037) |
+| column_settling_ff_hot_low_supply (project row) | at most 0.4 mV | 0.150 mV | column with extracted core | trim_span, ff at 3.0 V and 85 C |
 
-The figures come from one CI run, `.ci/run` on a fresh clone of commit 417612e with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS. signoff/pending was empty in that run, and now holds one row of the project's own that records the missed stretch figure, which gates nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The stretch row read_noise_stretch is missed by 0.8 uV and gates nothing.
+The figures come from one CI run, `.ci/run` on a fresh clone of commit e62bc44 with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS. signoff/pending holds one row of the project's own, which records the missed stretch figure and gates nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The stretch row read_noise_stretch is missed by 0.8 uV and gates nothing.
 
 In the same run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc). With the trim unit fault applied to a copy, `signoff sim signoff/column.toml model --corner tt` printed dc8_ff = 1.99 fF against 46.85 fF, and both the model and the transistors trimmed to code 15 with trim_range raised.
 
@@ -72,23 +72,29 @@ make flow      # column_ctrl through the stock OpenROAD flow, with its slack and
 
 ## CPU time
 
-The CI run above took 39 min 5 s of wall time and 247 min of CPU on 8 cores, above the 30 minutes that CI aims at. The table gives the minutes that each bench's runs took in that run, eight runs at a time, so each run took longer than it would alone. The gain bench is most of it: its 32 dies each take four or five whole-column runs (the trim's codes at 3.3 V and 27 C, then the held code at the corner), each a primer, a dark and a bright read on the extracted core. The build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took 1 min 13 s together, before signoff/column.toml started.
+The CI run above took 21 min 46 s of wall time and 139 min of CPU on 8 cores, within the 30 minutes that CI aims at. The table gives the minutes that each bench's runs took in that run, eight runs at a time, so each run took longer than it would alone. The build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took about 1 min together, before signoff/column.toml started.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| gain | 32 | 153.2 |
-| model | 4 | 28.4 |
-| inl | 4 | 12.7 |
-| trim_span (with the crossing row) | 5 | 12.3 |
-| chain_inl | 4 | 10.4 |
-| settle | 4 | 9.1 |
-| trim | 1 | 4.7 |
-| power | 1 | 3.3 |
-| flow | 1 | 1.9 |
-| ota_ac, cmfb_range, noise, logic | 10 | 1.4 |
-| faults of signoff/column.toml (wall) | 3 | 4.5 |
+| gain | 32 | 87.1 |
+| model | 4 | 15.1 |
+| inl | 4 | 6.8 |
+| chain_inl | 4 | 6.6 |
+| trim_span (with the crossing row) | 5 | 5.4 |
+| settle | 4 | 5.1 |
+| trim | 1 | 2.0 |
+| power | 1 | 2.0 |
+| flow | 1 | 1.4 |
+| ota_ac, cmfb_range, noise, logic | 10 | 1.0 |
+| faults of signoff/column.toml (wall) | 3 | 2.3 |
 
-A longer time step was tried on one trim run of a tt die from that CI run: `tran 4n` took a quarter less time but moved the sampled reset level by 6.6 mV, and `tran 2n` moved it by 1.8 mV for little gain in time, so the benches keep `tran 1n`.
+The gain bench is most of it. Each of its 32 dies is trimmed at 3.3 V and 27 C in one session of reads (a primer, then a spacer, a dark and a bright read for each code that the search asks for, the code loaded through code_load) and, away from 3.3 V and 27 C, read again at the held code in a run of its own. The CI run before these changes, with one run of a primer, a dark and a bright read for every code, took 39 min 5 s and 247 min of CPU, with 153 minutes in the gain bench. Three changes brought it here, each tried on whole-column decks of one die before it went in:
+
+- One session a die for the trim (tcl/column.tcl, column::session_pair): the op point, the start-up and the primer are paid once. The spacer read stays, because the first read after a code load lay about 0.2 mV off at the output and a dark read after a bright one carries the lag; without it the gain read about 0.02 % low.
+- A 2 ns time step for the gain reads, against 1 ns: the gain moved by 0.0005 to 0.006 % and the sampled less settled column difference by under 4 uV on three dies and conditions, and a run took about a fifth less time. inl, settle, power and chain_inl keep 1 ns, because 2 ns halved the lag that inl reads (0.0147 against 0.0282 % FS at ss_3v0_85c on one die; 0.5 ns gave 0.0288).
+- The KLU solver in every whole-column deck, which gave the same gain to seven digits and the same column levels to 1 uV as Sparse.
+
+An earlier trial of longer steps judged them by the sampled reset level, which moved by 1.8 mV at 2 ns and 6.6 mV at 4 ns. Every column level moves alike with the step, through the pixel's reset kick (1.7 mV at 2 ns and 3.2 mV at 4 ns on the die tried here), and no figure reads a column level alone. Runs at longer steps with the code bits of that time held code 0 in place of their code, because a bit that stood from the operating point reached the logic only at some time steps (doc/failures/code_bits_at_operating_point.rst); the code bits now rise during reset.
 
 ## Project
 
