@@ -13,18 +13,7 @@ module logic_reset_tb;
     logic       gain_high;
     logic       code_load;
     logic [3:0] code_in;
-    logic       sel;
-    logic       rst_pix;
-    logic       clr;
-    logic       az;
-    logic       pre;
-    logic       shs;
-    logic       shr;
-    logic       amp;
-    logic [3:0] code;
-    logic       busy;
-    logic       trim_done;
-    logic       trim_range;
+    `include "column_ctrl_outputs.svh"
 
     int unknowns = 0;
     int samples = 0;
@@ -61,6 +50,16 @@ module logic_reset_tb;
         check_output("trim_range", {3'b000, trim_range}, 1, when);
     endtask
 
+    // Drive every input but the clock and reset to one level
+    task automatic drive_inputs(input logic level);
+        start      = level;
+        trim_start = level;
+        trim_step  = level;
+        gain_high  = level;
+        code_load  = level;
+        code_in    = {4{level}};
+    endtask
+
     // Run one clock and check the outputs in its second half
     task automatic clock_and_check(input string when);
         clk = 1'b1;
@@ -75,14 +74,9 @@ module logic_reset_tb;
         // Leave every input unknown before reset. The clock stays unknown too,
         // because Icarus takes the else branch of an unknown rst_n, which would
         // clear some registers that lack a reset.
-        clk        = 1'bx;
-        rst_n      = 1'bx;
-        start      = 1'bx;
-        trim_start = 1'bx;
-        trim_step  = 1'bx;
-        gain_high  = 1'bx;
-        code_load  = 1'bx;
-        code_in    = 4'bxxxx;
+        clk   = 1'bx;
+        rst_n = 1'bx;
+        drive_inputs(1'bx);
         $display("reset test: inputs unknown before reset");
         #(8 * HALF_PERIOD);
 
@@ -110,12 +104,7 @@ module logic_reset_tb;
 
         // Release reset with idle inputs and check the idle clocks after it
         $display("reset test: release with idle inputs");
-        start      = 1'b0;
-        trim_start = 1'b0;
-        trim_step  = 1'b0;
-        gain_high  = 1'b0;
-        code_load  = 1'b0;
-        code_in    = 4'd0;
+        drive_inputs(1'b0);
         #HALF_PERIOD;
         rst_n = 1'b1;
         for (int i = 0; i < 6; i++)

@@ -708,6 +708,30 @@ dict for {name info} $dev {
     }
 }
 
+# Return the indices and extents of both nets of a mirror pair among a side's candidate
+# tracks, as the list {a x1 x2 b x1 x2}, or nothing when either net has no track there
+proc pair_of {candidates left right} {
+    set a [lsearch -index 0 $candidates $left]
+    set b [lsearch -index 0 $candidates $right]
+    if {$a < 0 || $b < 0} { return {} }
+    return [list $a {*}[lrange [lindex $candidates $a] 1 2] $b {*}[lrange [lindex $candidates $b] 1 2]]
+}
+
+# Give each rail of a channel's list a slot of its own, from slot_count up: at the
+# bottom the rails before the list's first plain net, on top those after it
+proc rail_slots {entries where placed_name count_name} {
+    upvar 1 $placed_name placed $count_name slot_count
+    set before_nets 1
+    foreach entry $entries {
+        lassign [split $entry :] net rail
+        if {$rail eq ""} { set before_nets 0; continue }
+        if {$before_nets == ($where eq "bottom")} {
+            lappend placed [list $net $slot_count 1 {}]
+            incr slot_count
+        }
+    }
+}
+
 # Pack the tracks of each side of a channel into as few heights as their extents allow
 set track_gap 0.6
 set position -1
@@ -718,15 +742,7 @@ foreach item $stack {
     set placed {}
 
     # Rails listed first go at the bottom, the others on top next to the row that they tie
-    set bottom_rails 1
-    foreach entry [lindex $item 1] {
-        lassign [split $entry :] net rail
-        if {$rail eq ""} { set bottom_rails 0; continue }
-        if {$bottom_rails} {
-            lappend placed [list $net $slot_count 1 {}]
-            incr slot_count
-        }
-    }
+    rail_slots [lindex $item 1] bottom placed slot_count
     foreach side {below above} {
         set candidates {}
         foreach entry [lindex $item 1] {
@@ -743,11 +759,9 @@ foreach item $stack {
         # Mirror pairs span the same extent about the OTA's centre, so that their loads match
         set axis2 [expr {2.0 * $column_centre(ota)}]
         foreach {left right} $pairs {
-            set a [lsearch -index 0 $candidates $left]
-            set b [lsearch -index 0 $candidates $right]
-            if {$a < 0 || $b < 0} continue
-            lassign [lindex $candidates $a] - ax1 ax2
-            lassign [lindex $candidates $b] - bx1 bx2
+            set pair [pair_of $candidates $left $right]
+            if {$pair eq ""} continue
+            lassign $pair a ax1 ax2 b bx1 bx2
             set x1 [expr {min($ax1, $axis2 - $bx2)}]
             set x2 [expr {max($ax2, $axis2 - $bx1)}]
             lset candidates $a [list $left $x1 $x2]
@@ -758,11 +772,9 @@ foreach item $stack {
 
         # Mirror pairs that do not overlap share one height, then the rest fill the lowest free height
         foreach {left right} $pairs {
-            set a [lsearch -index 0 $candidates $left]
-            set b [lsearch -index 0 $candidates $right]
-            if {$a < 0 || $b < 0} continue
-            lassign [lindex $candidates $a] - ax1 ax2
-            lassign [lindex $candidates $b] - bx1 bx2
+            set pair [pair_of $candidates $left $right]
+            if {$pair eq ""} continue
+            lassign $pair a ax1 ax2 b bx1 bx2
             if {$ax2 + $track_gap >= $bx1} continue
             set candidates [lreplace $candidates $b $b]
             set a [lsearch -index 0 $candidates $left]
@@ -788,15 +800,7 @@ foreach item $stack {
         set slot_count [expr {$slot_count + [llength $slot_ends]}]
     }
 
-    set top_rails 0
-    foreach entry [lindex $item 1] {
-        lassign [split $entry :] net rail
-        if {$rail eq ""} { set top_rails 1; continue }
-        if {$top_rails} {
-            lappend placed [list $net $slot_count 1 {}]
-            incr slot_count
-        }
-    }
+    rail_slots [lindex $item 1] top placed slot_count
     set channel_tracks($position) $placed
     set channel_slots($position) $slot_count
 }

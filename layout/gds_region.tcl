@@ -1,5 +1,7 @@
 # GDS reading and rectilinear regions
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+
 namespace eval gds {
     # Record type, name and the data type it must carry
     variable records {
@@ -44,19 +46,8 @@ proc gds::read_library {file} {
     variable record_name
     variable record_kind
 
-    if {![file exists $file]} {
-        error "$file: GDS file not found"
-    }
-    if {![file isfile $file] || ![file readable $file]} {
-        error "$file: GDS file cannot be read"
-    }
-    set channel [open $file rb]
-    set data [read $channel]
-    close $channel
+    set data [measure::read_file $file "GDS file" binary]
     set size [string length $data]
-    if {$size == 0} {
-        error "$file: GDS file is empty"
-    }
 
     set structures [dict create]
     set unit_m ""

@@ -13,15 +13,10 @@ module column_run;
     logic       start;
     logic       code_load;
     logic [3:0] code_in;
-    logic       sel;
-    logic       rst_pix;
-    logic       clr;
-    logic       az;
-    logic       pre;
-    logic       shs;
-    logic       shr;
-    logic       amp;
-    logic [3:0] code;
+    // busy, trim_done and trim_range stay unread: the trim search is idle here
+    /* verilator lint_off UNUSEDSIGNAL */
+    `include "column_ctrl_outputs.svh"
+    /* verilator lint_on UNUSEDSIGNAL */
     real        exposure;
     real        col;
     real        vod;
@@ -36,9 +31,6 @@ module column_run;
         .trim_start (1'b0),
         .trim_step  (1'b0),
         .gain_high  (1'b0),
-        .busy       (),
-        .trim_done  (),
-        .trim_range (),
         .*
     );
 

@@ -9,18 +9,7 @@ module column_ctrl_cosim (
     output logic [11:0] dout
 );
 
-    logic       sel;
-    logic       rst_pix;
-    logic       clr;
-    logic       az;
-    logic       pre;
-    logic       shs;
-    logic       shr;
-    logic       amp;
-    logic [3:0] code;
-    logic       busy;
-    logic       trim_done;
-    logic       trim_range;
+    `include "column_ctrl_outputs.svh"
 
     // Hold the trim search idle, because it runs in the stepper
     column_ctrl control (

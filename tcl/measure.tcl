@@ -41,8 +41,8 @@ proc measure::bare_tokens {token} {
     return [lsort -unique [list $bare [string trim $bare ()]]]
 }
 
-# Read a whole file that must exist and hold text
-proc measure::read_file {file kind} {
+# Read a whole file that must exist and hold something, as text or as binary
+proc measure::read_file {file kind {translation auto}} {
     if {![file exists $file]} {
         error "$file: $kind not found"
     }
@@ -50,9 +50,10 @@ proc measure::read_file {file kind} {
         error "$file: $kind cannot be read"
     }
     set channel [open $file r]
+    fconfigure $channel -translation $translation
     set text [read $channel]
     close $channel
-    if {[string trim $text] eq ""} {
+    if {($translation eq "binary" ? $text : [string trim $text]) eq ""} {
         error "$file: $kind is empty"
     }
     return $text

@@ -345,4 +345,22 @@ test worst-mode {unknown mode} -body {
     measure::worst {1 2} mean
 } -returnCodes error -result {worst: mode "mean" is not max, min or absmax}
 
+test read-file-binary-1 {a binary read keeps every byte, line ends and blanks too} -body {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] measure_binary_[pid].bin]
+    set channel [open $path wb]
+    puts -nonewline $channel "\x00\x06\r\n \x00"
+    close $channel
+    set data [measure::read_file $path "binary file" binary]
+    file delete $path
+    list [string length $data] [binary encode hex $data]
+} -result {6 00060d0a2000}
+
+test read-file-binary-2 {an empty binary file fails} -body {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] measure_empty_[pid].bin]
+    close [open $path wb]
+    catch {measure::read_file $path "binary file" binary} message
+    file delete $path
+    set message
+} -match glob -result {*: binary file is empty}
+
 cleanupTests
