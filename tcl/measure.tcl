@@ -53,7 +53,9 @@ proc measure::read_file {file kind {translation auto}} {
     fconfigure $channel -translation $translation
     set text [read $channel]
     close $channel
-    if {($translation eq "binary" ? $text : [string trim $text]) eq ""} {
+    # A binary read is measured by its length, because comparing it as a string would turn
+    # the bytes into text and make every later binary scan of them slow
+    if {$translation eq "binary" ? [string length $text] == 0 : [string trim $text] eq ""} {
         error "$file: $kind is empty"
     }
     return $text
