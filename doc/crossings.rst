@@ -341,7 +341,7 @@ The reset now reaches the pixel through a row line of about 20 kohm and 1 pF (ce
 Reset row line of 5 kohm
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reset row line was later cut to about 5 kohm (cells/column.spice, xrrow), because 20 kohm left a bright photodiode short of a full reset at ss_3v0_85c. In the CI run of commit e62bc44, with the extracted core, the project row column_settling_ff_hot_low_supply gave 0.150 mV at ff, 3.0 V and 85 C (trim_span), and inl gave a lag of 0.029 % of full scale at ss_3v0_85c. The other crossings of this section were not run again with the shorter line.
+The reset row line was later cut to about 5 kohm (cells/column.spice, xrrow), because 20 kohm left a bright photodiode short of a full reset at ss_3v0_85c. In the CI run of commit 882a6cf, with the extracted core, the project row column_settling_ff_hot_low_supply gave 0.150 mV at ff, 3.0 V and 85 C (trim_span), and inl gave a lag of 0.029 % of full scale at ss_3v0_85c. The other crossings of this section were not run again with the shorter line.
 
 Run time
 --------

@@ -143,7 +143,7 @@ The column sink carries 24 uA, so that the pixel follower settles the column lin
 Results
 -------
 
-The figures below come from one CI run, `.ci/run` on a fresh clone of commit e62bc44, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882a6cf, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1

@@ -61,7 +61,7 @@ The plan of the column was read against the specification before design work beg
      - CI time. The gain row at about 14 reads a die, with the other benches, runs 30 to 45 minutes.
      - serious (estimate)
      - About 10 reads a die and a CPU table measured at tt.
-     - The README records the CPU time of each bench and of the whole CI run. The last CI run took 21 min 46 s on 8 cores, within the 30 minute aim. The trim reads a die in one session (a primer, then a spacer, a dark and a bright read for each code), the gain reads run with a 2 ns time step, and every whole-column deck with the KLU solver. The CI run before those changes, with a run of its own for every code, took 39 min.
+     - The README records the CPU time of each bench and of the whole CI run. The last CI run took 19 min 28 s on 8 cores, within the 30 minute aim. The trim reads a die in one session (a primer, then a spacer, a dark and a bright read for each code), the gain reads run with a 2 ns time step, and every whole-column deck with the KLU solver. The CI run before those changes, with a run of its own for every code, took 39 min.
    * - 11
      - Settling at ss_3v0_85c. The slew current per side is I_tail/2, so a 1 V move took 130 ns against 100 ns.
      - minor

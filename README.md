@@ -31,7 +31,7 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 | column_settling (project row) | at most 0.4 mV | 0.237 mV | column with extracted core | gain, ss_3v0_85c die 7, 32 dies (tt 0.045, ss_3v0_m20c 0.111, ff_3v6_m20c 0.037) |
 | column_settling_ff_hot_low_supply (project row) | at most 0.4 mV | 0.150 mV | column with extracted core | trim_span, ff at 3.0 V and 85 C |
 
-The figures come from one CI run, `.ci/run` on a fresh clone of commit e62bc44 with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS. signoff/pending holds one row of the project's own, which records the missed stretch figure and gates nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The stretch row read_noise_stretch is missed by 0.8 uV and gates nothing.
+The figures come from one CI run, `.ci/run` on a fresh clone of commit 882a6cf with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS. signoff/pending holds one row of the project's own, which records the missed stretch figure and gates nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The stretch row read_noise_stretch is missed by 0.8 uV and gates nothing.
 
 In the same run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc). With the trim unit fault applied to a copy, `signoff sim signoff/column.toml model --corner tt` printed dc8_ff = 1.99 fF against 46.85 fF, and both the model and the transistors trimmed to code 15 with trim_range raised.
 
@@ -72,21 +72,21 @@ make flow      # column_ctrl through the stock OpenROAD flow, with its slack and
 
 ## CPU time
 
-The CI run above took 21 min 46 s of wall time and 139 min of CPU on 8 cores, within the 30 minutes that CI aims at. The table gives the minutes that each bench's runs took in that run, eight runs at a time, so each run took longer than it would alone. The build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took about 1 min together, before signoff/column.toml started.
+The CI run above took 19 min 28 s of wall time and 123 min of CPU on 8 cores, within the 30 minutes that CI aims at. The table gives the minutes that each bench's runs took in that run, eight runs at a time, so each run took longer than it would alone. The build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took about 1 min together, before signoff/column.toml started.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| gain | 32 | 87.1 |
-| model | 4 | 15.1 |
-| inl | 4 | 6.8 |
-| chain_inl | 4 | 6.6 |
-| trim_span (with the crossing row) | 5 | 5.4 |
-| settle | 4 | 5.1 |
+| gain | 32 | 73.3 |
+| model | 4 | 13.7 |
+| inl | 4 | 7.0 |
+| chain_inl | 4 | 6.2 |
+| settle | 4 | 5.6 |
+| trim_span (with the crossing row) | 5 | 5.0 |
 | trim | 1 | 2.0 |
-| power | 1 | 2.0 |
-| flow | 1 | 1.4 |
-| ota_ac, cmfb_range, noise, logic | 10 | 1.0 |
-| faults of signoff/column.toml (wall) | 3 | 2.3 |
+| power | 1 | 1.9 |
+| flow | 1 | 1.3 |
+| ota_ac, cmfb_range, noise, logic | 10 | 0.9 |
+| faults of signoff/column.toml (wall) | 3 | 2.1 |
 
 The gain bench is most of it. Each of its 32 dies is trimmed at 3.3 V and 27 C in one session of reads (a primer, then a spacer, a dark and a bright read for each code that the search asks for, the code loaded through code_load) and, away from 3.3 V and 27 C, read again at the held code in a run of its own. The CI run before these changes, with one run of a primer, a dark and a bright read for every code, took 39 min 5 s and 247 min of CPU, with 153 minutes in the gain bench. Three changes brought it here, each tried on whole-column decks of one die before it went in:
 
