@@ -1,7 +1,8 @@
 * Whole-column bench fixture
 
 * supplies
-vdd vdd 0 {vdd}
+* vdd steps by vdd_step at vdd_step_at, which the deck writer sets beyond the run unless asked
+vdd vdd 0 pwl(0 {vdd} {vdd_step_at} {vdd} {vdd_step_at + 1n} {vdd + vdd_step})
 vddd vddd 0 {vddd}
 
 * 25 MHz clock at 1.2 V with 1 ns edges through 50 ohm, into the logic's pin load
@@ -12,7 +13,7 @@ cclk clk 0 5f
 * logic reset until t_reset, then reads back to back
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vddd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vddd})
+* start, level-sensitive; the deck writer drives it high from reset, with a pause where it asks
 rstart start_src start 50
 
 * trim code; the deck writer drives code_load, at the first clock after reset as fuses
@@ -32,7 +33,7 @@ rc2 c2_src code_in2 50
 rc3 c3_src code_in3 50
 
 * 10 uA reference with 100 Mohm of source impedance
-iref vdd iref_src 10u
+iref vdd iref_src {iref_bench}
 rref vdd iref_src 100meg
 rrefs iref_src iref 1k
 

@@ -47,12 +47,13 @@ if {!$same} {
 
 # Print the dark-level offset of the die and the column settling of its runs
 set hold [dict get $production::last hold,$code]
-set settle_mv 0.0
-dict for {key run} $production::last {
-    set settle_mv [expr {max($settle_mv, [dict get $run settle_mv])}]
-}
+lassign [production::settling] settle_mv line
 puts [format "offset_mv = %.3f" [dict get $hold offset_mv]]
 puts [format "settle_diff_mv = %.4f" $settle_mv]
+if {[catch {column::report_line $line gain} message]} {
+    puts stderr "gain: $message"
+    exit 1
+}
 
 puts "trim_code = $code"
 puts "held_code = $code"

@@ -34,6 +34,10 @@ foreach index $level_reads {
     lappend outputs [dict get $read vod]
     puts [format "inl: read %d  column %.4f V  Vod %.4f V" $index $input [dict get $read vod]]
 }
+if {[catch {column::report_line [column::line_settling $samples] inl} message]} {
+    puts stderr "inl: $message"
+    exit 1
+}
 set swing [expr {[tcl::mathfunc::max {*}$inputs] - [tcl::mathfunc::min {*}$inputs]}]
 puts [format "swing_v = %.4f" $swing]
 if {$swing < $swing_least} {
@@ -43,6 +47,21 @@ if {$swing < $swing_least} {
 }
 
 puts [format "inl_pct_fs = %.4f" [measure::inl_pct_fs $inputs $outputs]]
+
+# Print the output range that the levels reach, for the ADC's input range
+set singles {}
+set modes {}
+foreach index $level_reads {
+    set read [lindex $samples $index]
+    lappend singles [dict get $read outp] [dict get $read outn]
+    lappend modes [expr {([dict get $read outp] + [dict get $read outn]) / 2.0}]
+}
+puts [format "vod_min_v = %.4f" [tcl::mathfunc::min {*}$outputs]]
+puts [format "vod_max_v = %.4f" [tcl::mathfunc::max {*}$outputs]]
+puts [format "output_min_v = %.4f" [tcl::mathfunc::min {*}$singles]]
+puts [format "output_max_v = %.4f" [tcl::mathfunc::max {*}$singles]]
+puts [format "output_cm_min_v = %.4f" [tcl::mathfunc::min {*}$modes]]
+puts [format "output_cm_max_v = %.4f" [tcl::mathfunc::max {*}$modes]]
 puts [format "lag_pct_fs = %.4f" [measure::lag_pct_fs \
     [dict get [lindex $samples $dark_after_bright] vod] \
     [dict get [lindex $samples $dark_after_dark] vod]]]

@@ -28,7 +28,7 @@ xcarray col 0 cap_cmim w=36.46u l=36.46u
 xvref vocm vlo vhi vdd 0 vref
 
 * CDS stage at code 8, shr and clr open
-xstage col outp outn shs shs_b 0 vdd 0 vdd az az_b az pre pre_b amp amp_b
+xstage col outp outn shs shs_b 0 vdd 0 vdd az az_b pre pre_b amp amp_b
 + 0 0 0 vdd vdd vdd vdd 0 vocm vhi vlo iref vbn_col vbnc_col vdd 0 cds_stage
 
 * ADC input, 0.5 pF per side
@@ -160,7 +160,7 @@ let follower = onoise_n.xpix.xsf.nsg13_hv_nmos^2 + onoise_n.xpix.xsel.nsg13_hv_n
 * generator counts with the rest, as the sampling reference does.
 * The az gates join the Cs top plate to the buffer, so they count as sampling switches.
 let switch = onoise_n.xstage.xshs.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xshs.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xcs_sig.r1^2 + onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2
-let buffer = onoise_n.xstage.xref.xmf.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmsrc.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmref.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xrref.nr1^2 + onoise_r.xstage.xref.xcd.r1^2 + onoise_n.xstage.xrcomp.nr1^2 + onoise_r.xstage.xccomp.r1^2
+let buffer = onoise_n.xstage.xref.xmf.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmsrc.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmref.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xrref.nr1^2 + onoise_r.xstage.xref.xcd.r1^2
 * The photodiode's shot noise is signal noise, not read noise.
 let diode = onoise_d.xpd.dj^2
 let rest = total - follower - switch - diode

@@ -12,11 +12,12 @@ if {[catch {
 }
 
 # Print the column settling of both codes' reads
-set settle_mv 0.0
-dict for {key run} $production::last {
-    set settle_mv [expr {max($settle_mv, [dict get $run settle_mv])}]
-}
+lassign [production::settling] settle_mv line
 puts [format "settle_diff_mv = %.4f" $settle_mv]
+if {[catch {column::report_line $line trim_span} message]} {
+    puts stderr "trim_span: $message"
+    exit 1
+}
 
 puts [format "gain_code0 = %.6f" $gain_low_cf]
 puts [format "gain_code15 = %.6f" $gain_high_cf]

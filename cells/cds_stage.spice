@@ -1,5 +1,5 @@
 * CDS stage of gain 2
-.subckt cds_stage col outp outn shs shs_b shr shr_b clr clr_b az az_b az_comp pre pre_b amp amp_b
+.subckt cds_stage col outp outn shs shs_b shr shr_b clr clr_b az az_b pre pre_b amp amp_b
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b vocm vhi vlo iref vbn_col vbnc_col vdd vss
 
 * sampling switches from the column line
@@ -11,9 +11,12 @@ xshr col rst shr shr_b vdd vss tgate
 xcs_sig inp sig cap_cmim w=36.46u l=36.46u
 xcs_rst inn rst cap_cmim w=36.46u l=36.46u
 
-* column plates to vss at clr, shorted together in amp
-xclr_sig sig vss clr clr_b vdd vss tgate
-xclr_rst rst vss clr clr_b vdd vss tgate
+* column plates to the sampling reference at clr, shorted together in amp
+* vsample sits 0.2 to 0.3 V above the reset level of the column, so shs and shr start the line near
+* where it settles. With az closed both plates of each Cs meet on vsample, so the clear empties Cs
+* without drawing a net charge from the reference.
+xclr_sig sig vsample clr clr_b vdd vss tgate
+xclr_rst rst vsample clr clr_b vdd vss tgate
 xamp sig rst amp amp_b vdd vss tgate
 
 * auto-zero, both summing nodes on the sampling reference and the outputs shorted
@@ -30,14 +33,6 @@ xhold vlo vlo_held az_b az vdd vss tgate
 * 1 pF against the 54 fF follower gate: a kick on vsample moves the held level by 5 % and takes it back
 xchold vlo_held vss cap_cmim w=25.76u l=25.76u
 xref vlo_held vsample vdd vss ref_buffer
-
-* clear kick compensation
-* The clr kick draws about 7 pC from vsample, which the 30 uA pull-up cannot return before shs closes.
-* 2.2 pF stepped by az returns 7.3 pC, and 5 kohm spreads it over 11 ns so that it meets the kick and
-* not the az switches, which open at the same edge.
-xccomp vsample comp cap_cmim w=38.2u l=38.2u
-* az_comp comes from its own driver, so that the RC does not slow the az switches.
-xrcomp comp az_comp vss rppd w=1u l=19u
 
 * The Cf far plates join the OTA outputs here, outside the drawn core, and the CMFB output
 * joins the folding-source gates.

@@ -9,7 +9,7 @@ xsink col vbn_col vbnc_col vss col_sink
 xvref vocm vlo vhi vdd vss vref
 
 * CDS stage
-xstage col outp outn shs shs_b shr shr_b clr clr_b az az_b az_comp pre pre_b amp amp_b
+xstage col outp outn shs shs_b shr shr_b clr clr_b az az_b pre pre_b amp amp_b
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b vocm vhi vlo iref vbn_col vbnc_col vdd vss cds_stage
 
 * level shifters and switch drivers
@@ -24,8 +24,6 @@ xrrow rst_pix_b rst_row vss rppd w=1u l=19u
 xcrow rst_row vss cap_cmim w=25.76u l=25.76u
 xdclr clr_l clr clr_b vddd vdd vss phase_driver
 xdaz az_l az az_b vddd vdd vss phase_driver
-* own driver for the clear-kick compensation, off the az switch gates
-xdcomp az_l az_comp az_comp_b vddd vdd vss phase_driver
 xdpre pre_l pre pre_b vddd vdd vss phase_driver
 xdshs shs_l shs shs_b vddd vdd vss phase_driver
 xdshr shr_l shr shr_b vddd vdd vss phase_driver

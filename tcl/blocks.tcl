@@ -51,7 +51,7 @@ proc blocks::head {context title} {
         ".include [dict get $context header]" ".include [dict get $context netlist]"]
     if {[dict exists $context supply]} { lappend lines ".param vdd=[dict get $context supply]" }
     if {[dict exists $context logic]} { lappend lines ".param vddd=[dict get $context logic]" }
-    lappend lines "vdd vdd 0 {vdd}" "vddd vddd 0 {vddd}"
+    lappend lines "vdd vdd 0 {vdd}" "vddd vddd 0 {vddd}" ".param iref_bench=10u"
     foreach instance {iref rref rrefs} {
         lappend lines [line_of benches/column_fixture.spice $instance]
     }
@@ -326,7 +326,7 @@ proc blocks::sampling {context light} {
     lappend lines [column::light_pwl [list 0 $light]] "vlow low_l 0 0" "vhigh high_l 0 {vddd}"
     foreach {driver input outputs} {
         xdsel sel_l {sel sel_b} xdrst rst_pix_l {rst_pix rst_pix_b} xdclr clr_l {clr clr_b}
-        xdaz az_l {az az_b} xdcomp az_l {az_comp az_comp_b} xdpre pre_l {pre pre_b}
+        xdaz az_l {az az_b} xdpre pre_l {pre pre_b}
         xdshs shs_l {shs shs_b} xdshr shr_l {shr shr_b} xdamp amp_l {amp amp_b}
         xdc0 low_l {code0 code0_b} xdc1 low_l {code1 code1_b} xdc2 low_l {code2 code2_b}
         xdc3 high_l {code3 code3_b}
@@ -334,7 +334,7 @@ proc blocks::sampling {context light} {
         lappend lines "$driver $input $outputs vddd vdd 0 phase_driver"
     }
     lappend lines \
-        "xstage col outp outn shs shs_b shr shr_b clr clr_b az az_b az_comp pre pre_b amp amp_b" \
+        "xstage col outp outn shs shs_b shr shr_b clr clr_b az az_b pre pre_b amp amp_b" \
         "+ code0 code1 code2 code3 code0_b code1_b code2_b code3_b vocm vhi vlo iref vbn_col vbnc_col vdd 0 cds_stage" \
         [line_of benches/column_fixture.spice xcadcp] [line_of benches/column_fixture.spice xcadcn]
 

@@ -13,26 +13,49 @@ namespace eval column {
     variable t_first 100.5e-9
 
     # sampling instants within a read, in clocks from its start
+    variable shs_close 2
     variable shs_open 16
+    variable shr_close 22
     variable shr_open 35
     variable amp_rise 38
     variable amp_valid 500e-9
-    variable light_first 36
-    variable light_last 50
 
     # Settled column levels, taken as a tester's DC measurement would, just before
-    # the next event that moves the column line (rst_n falling, then the light).
-    # shs opening kicks the line by about 2 mV, which the follower takes back in
-    # about 25 ns, so the signal level is taken two clocks after it.
+    # the next event that moves the column line (rst_n falling, then the light), and
+    # at least settled_taus time constants of the line after the switch that last
+    # loaded it closed. shs opening kicks the line by about 2 mV, which the follower
+    # takes back in about 25 ns, so the signal level is taken two clocks after it.
     variable sig_settled 18
+    variable rst_settled 39
+    variable settled_taus 5.0
+
+    # The line's time constant is read from its tail against the settled level, this
+    # many clocks after the sampling switch closed. A tail under tail_least at the later
+    # point is not read, because the photodiode's droop of about 1 mV/us moves the line
+    # by a tenth of a millivolt over the later part of the window.
+    variable tail_first 4
+    variable tail_second 8
+    variable tail_least 0.2e-3
+
+    # The light for the next read falls after the settled reset level. A level is an
+    # exposure: light_full volts of control give 10 nA per volt over light_exposure
+    # clocks, and the shorter window is lit harder by the same factor.
+    variable light_first 39
+    variable light_last 50
+    variable light_exposure 15
+    variable light_full 3.0
+
+    # start falls after read pause_after and the sequencer idles for pause_clocks before
+    # the next read, which lengthens that read's integration; -1 reads back to back
+    variable pause_after -1
+    variable pause_clocks 0
+
+    # options that every deck of this process starts from (column::options)
+    variable defaults {}
 
     # a run whose CPU time stands still for this many polls has stalled
     variable stall_polls 20
     variable poll_ms 1000
-    variable rst_settled 36
-
-    # light control in volts for 10 nA per volt of photocurrent
-    variable light_full 3.0
 
     # A session holds up to 16 codes
     variable session_pairs 16
@@ -40,12 +63,44 @@ namespace eval column {
     array set sessions {count 0 markers 0}
 }
 
+# Write a time in seconds as ngspice nanoseconds, exactly to 1 fs, so that an edge late
+# in a long run is not rounded to a few significant figures
+proc column::ns {seconds} {
+    set text [format %.6f [expr {$seconds * 1e9}]]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text eq "-0"} { set text 0 }
+    return ${text}n
+}
+
 # Return the start time of read number index
 proc column::read_start {index} {
     variable t_first
     variable clock
     variable read_clocks
-    return [expr {$t_first + $index * $read_clocks * $clock}]
+    variable pause_after
+    variable pause_clocks
+    set start [expr {$t_first + $index * $read_clocks * $clock}]
+    if {$pause_after >= 0 && $index > $pause_after} {
+        set start [expr {$start + $pause_clocks * $clock}]
+    }
+    return $start
+}
+
+# Return the start control: high from reset, and with a pause low over the clock edge that
+# ends read pause_after until half a clock before the edge that starts the next read
+proc column::start_pwl {} {
+    variable pause_after
+    variable t_first
+    variable read_clocks
+    variable clock
+    set points [list 0 0 "{t_reset}" 0 "{t_reset + 1n}" "{vddd}"]
+    if {$pause_after >= 0} {
+        set low [expr {$t_first + ($pause_after + 1) * $read_clocks * $clock - $clock / 2}]
+        set high [expr {[read_start [expr {$pause_after + 1}]] - $clock / 2}]
+        lappend points [ns $low] "{vddd}" [ns [expr {$low + 1e-9}]] 0 \
+            [ns $high] 0 [ns [expr {$high + 1e-9}]] "{vddd}"
+    }
+    return "vstart start_src 0 pwl([join $points " "])"
 }
 
 # Build the light control: each level lights the read after the one it is given for
@@ -53,16 +108,17 @@ proc column::light_pwl {levels} {
     variable clock
     variable light_first
     variable light_last
+    variable light_exposure
+    set scale [expr {double($light_exposure) / ($light_last - $light_first + 1)}]
     set points {0 0}
     set index 0
     foreach level $levels {
         if {$level != 0} {
+            set level [expr {$level * $scale}]
             set on [expr {[read_start $index] + $light_first * $clock}]
             set off [expr {[read_start $index] + ($light_last + 1) * $clock}]
-            lappend points [format %.4gn [expr {$on * 1e9}]] 0 \
-                [format %.4gn [expr {$on * 1e9 + 2}]] $level \
-                [format %.4gn [expr {$off * 1e9 - 2}]] $level \
-                [format %.4gn [expr {$off * 1e9}]] 0
+            lappend points [ns $on] 0 [ns [expr {$on + 2e-9}]] $level \
+                [ns [expr {$off - 2e-9}]] $level [ns $off] 0
         }
         incr index
     }
@@ -77,10 +133,10 @@ proc column::load_pwl {loads} {
         "{t_reset + 42n}" 0]
     foreach read $loads {
         set edge [expr {[read_start $read] - 0.5e-9}]
-        set on [expr {($edge - 10e-9) * 1e9}]
-        set off [expr {($edge + 20e-9) * 1e9}]
-        lappend points [format %.6gn $on] 0 [format %.6gn [expr {$on + 1}]] "{vddd}" \
-            [format %.6gn $off] "{vddd}" [format %.6gn [expr {$off + 1}]] 0
+        set on [expr {$edge - 10e-9}]
+        set off [expr {$edge + 20e-9}]
+        lappend points [ns $on] 0 [ns [expr {$on + 1e-9}]] "{vddd}" \
+            [ns $off] "{vddd}" [ns [expr {$off + 1e-9}]] 0
     }
     return "vload load_src 0 pwl([join $points " "])"
 }
@@ -112,12 +168,23 @@ proc column::circuit {options loads} {
     # Override the corner's supplies where a run asks for its own
     if {[dict get $options -supply] ne ""} { lappend lines ".param vdd=[dict get $options -supply]" }
     if {[dict get $options -logic] ne ""} { lappend lines ".param vddd=[dict get $options -logic]" }
-    lappend lines [format ".param t_reset=%.4gn" [expr {$t_reset * 1e9}]]
+    lappend lines ".param t_reset=[ns $t_reset]" ".param iref_bench=[dict get $options -iref]"
+
+    # Step the supply by a height at an instant, or hold it
+    set step [dict get $options -supply_step]
+    if {[llength $step] == 2} {
+        lassign $step instant height
+        lappend lines ".param vdd_step_at=[ns $instant] vdd_step=$height"
+    } elseif {[llength $step] == 0} {
+        lappend lines ".param vdd_step_at=1 vdd_step=0"
+    } else {
+        error "column: -supply_step takes an instant and a height, not \"$step\""
+    }
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines ".param code_bit$bit=[expr {($code >> $bit) & 1}]"
     }
     lappend lines ".include [file join $root benches/column_fixture.spice]"
-    lappend lines [load_pwl $loads]
+    lappend lines [start_pwl] [load_pwl $loads]
     lappend lines [light_pwl [dict get $options -levels]]
     lappend lines {*}[dict get $options -extra]
 
@@ -145,25 +212,97 @@ proc column::saved {options} {
 # where it has settled, and both outputs where the amplify phase has settled
 proc column::read_measures {index} {
     variable clock
+    variable shs_close
     variable shs_open
+    variable shr_close
     variable shr_open
     variable amp_rise
     variable amp_valid
     variable sig_settled
     variable rst_settled
+    variable tail_first
+    variable tail_second
     set start [read_start $index]
     set at_shs [expr {$start + $shs_open * $clock - 1e-9}]
     set at_shr [expr {$start + $shr_open * $clock - 1e-9}]
     set at_vod [expr {$start + $amp_rise * $clock + $amp_valid}]
     set at_sig_settled [expr {$start + $sig_settled * $clock - 1e-9}]
     set at_rst_settled [expr {$start + $rst_settled * $clock - 1e-9}]
-    return [list \
-        [format "meas tran vsig_%d find v(col) at=%.6gn" $index [expr {$at_shs * 1e9}]] \
-        [format "meas tran vrst_%d find v(col) at=%.6gn" $index [expr {$at_shr * 1e9}]] \
-        [format "meas tran vsigset_%d find v(col) at=%.6gn" $index [expr {$at_sig_settled * 1e9}]] \
-        [format "meas tran vrstset_%d find v(col) at=%.6gn" $index [expr {$at_rst_settled * 1e9}]] \
-        [format "meas tran outp_%d find v(outp) at=%.6gn" $index [expr {$at_vod * 1e9}]] \
-        [format "meas tran outn_%d find v(outn) at=%.6gn" $index [expr {$at_vod * 1e9}]]]
+    set lines [list \
+        [format "meas tran vsig_%d find v(col) at=%s" $index [ns $at_shs]] \
+        [format "meas tran vrst_%d find v(col) at=%s" $index [ns $at_shr]] \
+        [format "meas tran vsigset_%d find v(col) at=%s" $index [ns $at_sig_settled]] \
+        [format "meas tran vrstset_%d find v(col) at=%s" $index [ns $at_rst_settled]] \
+        [format "meas tran outp_%d find v(outp) at=%s" $index [ns $at_vod]] \
+        [format "meas tran outn_%d find v(outn) at=%s" $index [ns $at_vod]]]
+
+    # Read the tail of the line after each sampling switch closed
+    foreach {name close} [list sig $shs_close rst $shr_close] {
+        foreach {point after} [list 1 $tail_first 2 $tail_second] {
+            lappend lines [format "meas tran v%stail%d_%d find v(col) at=%s" $name $point $index \
+                [ns [expr {$start + ($close + $after) * $clock}]]]
+        }
+    }
+    return $lines
+}
+
+# Return the time constant of an exponential tail from its distance to the settled level
+# at two instants dt apart, or "" where the tail is too small or does not decay to show one
+proc column::tail_tau {first second dt} {
+    variable tail_least
+    if {abs($second) < $tail_least || $first * $second <= 0 || abs($first) <= abs($second)} {
+        return ""
+    }
+    return [expr {$dt / log($first / $second)}]
+}
+
+# Return the settling of the column line over reads: the longest time constant that a
+# tail shows, how many of them the settled instants lie after the switches closed, the
+# instants, and the number of tails read
+proc column::line_settling {reads} {
+    variable clock
+    variable shs_close
+    variable shr_close
+    variable sig_settled
+    variable rst_settled
+    variable tail_first
+    variable tail_second
+    set dt [expr {($tail_second - $tail_first) * $clock}]
+    set tau 0.0
+    set tails 0
+    foreach read $reads {
+        foreach name {sig rst} {
+            set settled [dict get $read v$name]
+            set value [tail_tau [expr {[dict get $read ${name}_tail1] - $settled}] \
+                [expr {[dict get $read ${name}_tail2] - $settled}] $dt]
+            if {$value ne ""} {
+                set tau [expr {max($tau, $value)}]
+                incr tails
+            }
+        }
+    }
+    if {$tails == 0} {
+        error "column: no read shows a tail of the column line to take its time constant from"
+    }
+    set sig_after [expr {($sig_settled - $shs_close) * $clock - 1e-9}]
+    set rst_after [expr {($rst_settled - $shr_close) * $clock - 1e-9}]
+    return [dict create tau $tau taus [expr {min($sig_after, $rst_after) / $tau}] tails $tails \
+        sig_instant [expr {$sig_settled * $clock - 1e-9}] rst_instant [expr {$rst_settled * $clock - 1e-9}]]
+}
+
+# Print the settling of the column line as figures, and fail where the settled levels
+# lie fewer time constants after the switches than settled_taus
+proc column::report_line {settling prefix} {
+    variable settled_taus
+    puts [format "%s: column line time constant from %d tails, settled instants at %.1f ns (signal)\
+        and %.1f ns (reset) of the read" $prefix [dict get $settling tails] \
+        [expr {1e9 * [dict get $settling sig_instant]}] [expr {1e9 * [dict get $settling rst_instant]}]]
+    puts [format "line_tau_ns = %.2f" [expr {1e9 * [dict get $settling tau]}]]
+    puts [format "settled_taus = %.2f" [dict get $settling taus]]
+    if {[dict get $settling taus] < $settled_taus} {
+        error [format "the settled levels lie %.2f time constants after the switch, under %.1f" \
+            [dict get $settling taus] $settled_taus]
+    }
 }
 
 # Return the measures of the preset difference vhi - vlo in read number index, and of
@@ -175,23 +314,24 @@ proc column::state_measures {index} {
     variable amp_valid
     set at_vpre [expr {[read_start $index] + $amp_rise * $clock + $amp_valid}]
     set lines [list \
-        [format "meas tran vhi_%d find v(xcol.vhi) at=%.6gn" $index [expr {$at_vpre * 1e9}]] \
-        [format "meas tran vlo_%d find v(xcol.vlo) at=%.6gn" $index [expr {$at_vpre * 1e9}]] \
+        [format "meas tran vhi_%d find v(xcol.vhi) at=%s" $index [ns $at_vpre]] \
+        [format "meas tran vlo_%d find v(xcol.vlo) at=%s" $index [ns $at_vpre]] \
         "let vpre_$index = vhi_$index - vlo_$index" "print vpre_$index"]
     set at_code [expr {[read_start $index] + $shs_open * $clock}]
-    lappend lines [format "meas tran supply_%d find v(vdd) at=%.6gn" $index [expr {$at_code * 1e9}]]
+    lappend lines [format "meas tran supply_%d find v(vdd) at=%s" $index [ns $at_code]]
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines [format "meas tran held_bit%d_%d find v(xcol.code%d) at=%.6gn" \
-            $bit $index $bit [expr {$at_code * 1e9}]]
+        lappend lines [format "meas tran held_bit%d_%d find v(xcol.code%d) at=%s" \
+            $bit $index $bit [ns $at_code]]
     }
     return $lines
 }
 
-# Fill in the options of a deck of reads
+# Fill in the options of a deck of reads, from the defaults that a caller may set first
 proc column::options {arguments} {
-    set options [dict create \
+    variable defaults
+    set options [dict merge [dict create \
         -header "" -netlist "" -code 8 -levels {0} -supply "" -logic "" -temp "" \
-        -save {} -wrdata "" -extra {} -post {} -step 1e-9]
+        -save {} -wrdata "" -extra {} -post {} -step 1e-9 -iref 10e-6 -supply_step {}] $defaults]
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
             error "column: unknown option $name"
@@ -216,7 +356,7 @@ proc column::deck {file args} {
     lappend lines ".control" "set num_threads=1"
     if {[dict get $options -temp] ne ""} { lappend lines "option temp=[dict get $options -temp]" }
     lappend lines [saved $options]
-    lappend lines [format "tran %.6gn %.6gn" [expr {[dict get $options -step] * 1e9}] [expr {$stop * 1e9}]]
+    lappend lines "tran [ns [dict get $options -step]] [ns $stop]"
     for {set index 0} {$index < $reads} {incr index} {
         lappend lines {*}[read_measures $index]
     }
@@ -292,7 +432,8 @@ proc column::read_run {log first last} {
     set names [list supply_$first vpre_$first]
     for {set bit 0} {$bit < 4} {incr bit} { lappend names held_bit${bit}_$first }
     for {set index $first} {$index <= $last} {incr index} {
-        lappend names vsig_$index vrst_$index vsigset_$index vrstset_$index outp_$index outn_$index
+        lappend names vsig_$index vrst_$index vsigset_$index vrstset_$index outp_$index outn_$index \
+            vsigtail1_$index vsigtail2_$index vrsttail1_$index vrsttail2_$index
     }
     set values [measure::read_log $log $names]
     set supply [dict get $values supply_$first]
@@ -311,6 +452,9 @@ proc column::read_run {log first last} {
             vrst [dict get $values vrstset_$index] \
             vsig_sampled [dict get $values vsig_$index] \
             vrst_sampled [dict get $values vrst_$index] \
+            sig_tail1 [dict get $values vsigtail1_$index] sig_tail2 [dict get $values vsigtail2_$index] \
+            rst_tail1 [dict get $values vrsttail1_$index] rst_tail2 [dict get $values vrsttail2_$index] \
+            outp [dict get $values outp_$index] outn [dict get $values outn_$index] \
             vod [expr {[dict get $values outp_$index] - [dict get $values outn_$index]}]]
     }
     dict set result reads $reads_list
@@ -495,8 +639,8 @@ proc column::session_pair {handle code} {
         set sessions($handle) $state
         set last [read_start [dict get $state reads]]
         if {[dict get $options -temp] ne ""} { lappend commands "option temp=[dict get $options -temp]" }
-        lappend commands [saved $options] [format "stop when time > %.6gn" [expr {$stop * 1e9}]] \
-            [format "tran %.6gn %.6gn" [expr {[dict get $options -step] * 1e9}] [expr {($last - 10e-9) * 1e9}]]
+        lappend commands [saved $options] "stop when time > [ns $stop]" \
+            "tran [ns [dict get $options -step]] [ns [expr {$last - 10e-9}]]"
     } else {
         # Set the next code's bits while paused; the load pulse before the pair's first
         # read takes them into the trim register
@@ -504,7 +648,7 @@ proc column::session_pair {handle code} {
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend commands "alter ec$bit gain=[expr {($code >> $bit) & 1}]"
         }
-        lappend commands [format "stop when time > %.6gn" [expr {$stop * 1e9}]] "resume"
+        lappend commands "stop when time > [ns $stop]" "resume"
     }
     set started [clock milliseconds]
     set number [session_check $handle [session_send $handle $commands]]

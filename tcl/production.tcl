@@ -158,11 +158,13 @@ proc production::session_gain {context handle code} {
         set sampled [expr {[dict get $read vrst_sampled] - [dict get $read vsig_sampled]}]
         set settle_mv [expr {max($settle_mv, 1e3 * abs($sampled - $settled))}]
     }
+    set line [column::line_settling [list $dark $bright]]
     set tag [dict get $context tag]
     dict set last $tag,$code [dict create log $log \
-        offset_mv [expr {1e3 * ([dict get $dark vod] + [dict get $run vpre])}] settle_mv $settle_mv]
-    puts [format "production: %s code %d  G = %.6f  sampled-settled %.3f mV  (%.1f s)" \
-        $tag $code $gain $settle_mv [dict get $run seconds]]
+        offset_mv [expr {1e3 * ([dict get $dark vod] + [dict get $run vpre])}] settle_mv $settle_mv \
+        line $line]
+    puts [format "production: %s code %d  G = %.6f  sampled-settled %.3f mV  line tau %.1f ns  (%.1f s)" \
+        $tag $code $gain $settle_mv [expr {1e9 * [dict get $line tau]}] [dict get $run seconds]]
     flush stdout
     return $gain
 }
@@ -214,6 +216,21 @@ proc production::drawn_values {log tag} {
     set names {}
     foreach {name expression} $drawn { lappend names drawn_${name}_$tag }
     return [measure::read_log $log $names]
+}
+
+# Return the column settling over every run kept: the largest sampled less settled
+# difference in mV, and the line settling of the run with the longest time constant
+proc production::settling {} {
+    variable last
+    set settle_mv 0.0
+    set line ""
+    dict for {key run} $last {
+        set settle_mv [expr {max($settle_mv, [dict get $run settle_mv])}]
+        if {$line eq "" || [dict get $run line tau] > [dict get $line tau]} {
+            set line [dict get $run line]
+        }
+    }
+    return [list $settle_mv $line]
 }
 
 # Find the trim code of a die with the compiled trim search. On the transistors, one
