@@ -14,6 +14,7 @@ all: logic
 -include flow/flow.mk
 -include model/model.mk
 -include model/records.mk
+-include benches/characterise.mk
 
 # Size the OTA by the potential distribution method
 pdm:

@@ -46,3 +46,5 @@ foreach name {dark bright} read {1 2} {
     set slowest [expr {max($slowest, $settle)}]
 }
 puts [format "time_ns = %.2f" [expr {$slowest * 1e9}]]
+lassign [dict get $run reads] dark bright
+puts [format "gain_code8 = %.6f" [column::gain_of $dark $bright]]
