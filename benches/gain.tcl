@@ -59,6 +59,7 @@ puts "trim_code = $code"
 puts "held_code = $code"
 puts "trim_range = [dict get $trimmed range]"
 puts [format "trim_gain = %.6f" [dict get $trimmed gain]]
+puts [format "trim_abs_error_pct = %.4f" [measure::gain_error_abs_pct [dict get $trimmed gain]]]
 puts [format "held_gain = %.6f" $gain]
 puts [format "error_pct = %.4f" [measure::gain_error_pct $gain]]
 puts [format "abs_error_pct = %.4f" [measure::gain_error_abs_pct $gain]]

@@ -118,7 +118,7 @@ A read takes 52 clocks of 40 ns. Each phase rises at the first clock and falls a
      - row selected
    * - clr
      - 0
-     - Cs column plates to vss, Cf emptied through the az switches
+     - Cs column plates to vsample, so each Cs is emptied with both plates on the sampling reference, and Cf emptied through the az switches
    * - az
      - 0 to 35
      - summing nodes on the sampling reference (ref_buffer), outputs shorted
@@ -138,7 +138,7 @@ A read takes 52 clocks of 40 ns. Each phase rises at the first clock and falls a
      - 38 to 50
      - column plates shorted, Cf across the OTA; Vod is valid 500 ns after amp rises
 
-The column sink carries 24 uA, so that the pixel follower settles the column line within the shs and shr windows after the cleared Cs plate pulls it down. The sampled difference Vrst - Vsig then lies within 0.4 mV of the difference of the settled column levels (the gain bench prints it as settle_diff_mv). The first read after reset starts from a discharged column line, so discard it, as every bench here does.
+The column sink carries 24 uA, so that the pixel follower settles the column line within the shs and shr windows. clr leaves both Cs column plates on vsample, which lies 0.05 V (tt) to 0.3 V (ss_3v0_85c) above the reset level of the column, so closing shs or shr moves the line only a little, and the clear draws no net charge from the sampling reference. The column line then settles with a time constant of about 80 to 115 ns. The benches take the settled signal level at clock 18 (just before the pixel reset, 16 clocks after shs closed) and the settled reset level at clock 39 (just before the light of the next read, 17 clocks after shr closed), read the line's time constant from its tails, and fail when either instant lies fewer than five time constants after its switch closed. The sampled difference Vrst - Vsig must lie within 0.4 mV of the difference of the settled levels (the gain bench prints it as settle_diff_mv, and line_tau_ns and settled_taus beside it). The first read after reset starts from a discharged column line, so discard it, as every bench here does.
 
 Results
 -------
@@ -281,7 +281,7 @@ Trim
 
 Cf = Cf0 + code x dC with Cf0 = 0.961 pF (four equal pieces a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. The extraction adds plate-edge and wiring capacitance, so the model bench reads Cf0 = 0.962 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.58 %.
 
-The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C, in one run of the whole column. It starts with a primer read, then reads the first code that the search asks for, a dark read and a bright read. Each later code is loaded through code_load on the clock edge that starts a spacer read, which no figure uses, and is then read dark and bright. On an ss die the first read after a code load lies about 0.2 mV off at the output, and a dark read right after a bright one carries the column's lag; without the spacer the gain read about 0.02 % low, and with it the same code read the same gain twice in a row and within 0.002 % of a run of its own. The benches simulate these reads with a 2 ns time step, which moved the gain by at most 0.006 % against 1 ns on three dies and conditions; the inl, settle, power and chain_inl benches keep 1 ns, because 2 ns halved the lag that inl reads. Each read takes the column line where it has settled (two clocks after shs opens for the signal level, one clock after shr opens for the reset level, just before the next event that moves it) and Vod 500 ns after amp rises, and the gain comes from the dark and the bright read of the code. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
+The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C, in one run of the whole column. It starts with a primer read, then reads the first code that the search asks for, a dark read and a bright read. Each later code is loaded through code_load on the clock edge that starts a spacer read, which no figure uses, and is then read dark and bright. On an ss die the first read after a code load lies about 0.2 mV off at the output, and a dark read right after a bright one carries the column's lag; without the spacer the gain read about 0.02 % low, and with it the same code read the same gain twice in a row and within 0.002 % of a run of its own. The benches simulate these reads with a 2 ns time step, which moved the gain by at most 0.006 % against 1 ns on three dies and conditions; the inl, settle, power and chain_inl benches keep 1 ns, because 2 ns halved the lag that inl reads. Each read takes the column line where it has settled (two clocks after shs opens for the signal level, four clocks after shr opens for the reset level, just before the next event that moves it) and Vod 500 ns after amp rises, and the gain comes from the dark and the bright read of the code. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
 
 .. image:: gain_vs_code.png
 
