@@ -90,16 +90,18 @@ if ok < 1
 end
 let tk = v(tkelvin)
 let cs = @c.xstage.xcs_sig.c1[capacitance]
+let csreset = @c.xstage.xcs_rst.c1[capacitance]
 let cref = @c.xchkc.c1[capacitance]
 let col = v(col)
 let ok = 0
-let ok = (tk gt 200) & (tk lt 400) & (cs gt 1e-12) & (cs lt 4e-12) & (cref gt 0.5e-12) & (cref lt 2e-12)
+let ok = (tk gt 200) & (tk lt 400) & (cs gt 1e-12) & (cs lt 4e-12) & (csreset gt 1e-12) & (csreset lt 4e-12) & (cref gt 0.5e-12) & (cref lt 2e-12)
 if ok < 1
   echo noise: temperature or capacitance out of range
   quit 1
 end
 set tk = "$&tk"
 set cs = "$&cs"
+set csreset = "$&csreset"
 set cref = "$&cref"
 echo signal sample state: column line $&col V and Cs $cs F at $tk K
 
@@ -137,9 +139,28 @@ if ok < 1
   quit 1
 end
 
-* noise_ktc_cs is kT/Cs of the two samples, with Cs from the operating point of its cap_cmim instance.
-let ktc = 1e6 * sqrt(2 * boltz * $tk / $cs)
-set ktc = "$&ktc"
+
+* device groups outside the drawn core, as sums of squared spectra
+* The extracted core is flat and its devices keep no names, so each state's core share is
+* the total less every group below.
+set pixel_group = "onoise_n.xpix.xsf.nsg13_hv_nmos^2 + onoise_n.xpix.xsel.nsg13_hv_nmos^2 + onoise_n.xpix.xrst.nsg13_hv_pmos^2 + onoise_r.xcarray.r1^2"
+set sink_group = "onoise_n.xsink.xm1.nsg13_hv_nmos^2 + onoise_n.xsink.xm2.nsg13_hv_nmos^2"
+set sample_group = "onoise_n.xstage.xshs.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xshs.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xcs_sig.r1^2 + onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2"
+set azswitch_group = "onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n2.xp.nsg13_hv_pmos^2"
+set buffer_group = "onoise_n.xstage.xref.xmf.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmsrc.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmref.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xrref.nr1^2 + onoise_r.xstage.xref.xcd.r1^2 + onoise_n.xstage.xrcomp.nr1^2 + onoise_r.xstage.xccomp.r1^2 + onoise_n.xstage.xhold.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xhold.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xchold.r1^2"
+set vref_group = "onoise_n.xvref.xr1.nr1^2 + onoise_n.xvref.xr2.nr1^2 + onoise_n.xvref.xr3.nr1^2 + onoise_n.xvref.xr4.nr1^2 + onoise_r.xvref.xcd_hi.r1^2 + onoise_r.xvref.xcd_cm.r1^2 + onoise_r.xvref.xcd_lo.r1^2"
+* every other switch and capacitor plate of the stage, the ADC load and the check fixtures
+set other_group = "onoise_n.xstage.xshr.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xshr.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xclr_sig.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xclr_sig.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xclr_rst.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xclr_rst.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xamp.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xamp.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_out.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_out.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xcs_rst.r1^2 + onoise_r.xcadcp.r1^2 + onoise_r.xcadcn.r1^2 + onoise_n.xchkt.xn.nsg13_hv_nmos^2 + onoise_n.xchkt.xp.nsg13_hv_pmos^2 + onoise_r.xchkcs.r1^2 + onoise_n.xchkr.nr1^2 + onoise_r.xchkc.r1^2"
+* the shs switch and the Cs_sig plate, which the sampling group holds in the signal sample
+set shs_group = "onoise_n.xstage.xshs.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xshs.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xcs_sig.r1^2"
+* The photodiode's shot noise is signal noise, not read noise.
+set diode_group = "onoise_d.xpd.dj^2"
+
+* kT/Cs of each sample, with each Cs from the operating point of its cap_cmim instance
+let ktcsignal = 1e6 * sqrt(boltz * $tk / $cs)
+let ktcreset = 1e6 * sqrt(boltz * $tk / $csreset)
+set ktcsignal = "$&ktcsignal"
+set ktcreset = "$&ktcreset"
 
 * voltage across Cs_sig as shs opens, az and pre closed
 destroy all
@@ -153,58 +174,71 @@ if np < 100
 end
 let f = frequency
 let total = onoise_spectrum^2
-
-* group the device spectra
-let follower = onoise_n.xpix.xsf.nsg13_hv_nmos^2 + onoise_n.xpix.xsel.nsg13_hv_nmos^2 + onoise_n.xpix.xrst.nsg13_hv_pmos^2 + onoise_n.xsink.xm1.nsg13_hv_nmos^2 + onoise_n.xsink.xm2.nsg13_hv_nmos^2 + onoise_r.xcarray.r1^2
-* The devices of the drawn core keep no names after extraction, so its bias
-* generator counts with the rest, as the sampling reference does.
-* The az gates join the Cs top plate to the buffer, so they count as sampling switches.
-let switch = onoise_n.xstage.xshs.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xshs.xp.nsg13_hv_pmos^2 + onoise_r.xstage.xcs_sig.r1^2 + onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2
-let buffer = onoise_n.xstage.xref.xmf.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmsrc.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xmref.nsg13_hv_pmos^2 + onoise_n.xstage.xref.xrref.nr1^2 + onoise_r.xstage.xref.xcd.r1^2 + onoise_n.xstage.xrcomp.nr1^2 + onoise_r.xstage.xccomp.r1^2
-* The photodiode's shot noise is signal noise, not read noise.
-let diode = onoise_d.xpd.dj^2
-let rest = total - follower - switch - diode
+let pixel = $pixel_group
+let sink = $sink_group
+let sample = $sample_group
+let buffer = $buffer_group
+let vref = $vref_group
+* the az switches of the other side join the other switches here
+let other = $other_group + onoise_n.xstage.xaz_n.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n2.xp.nsg13_hv_pmos^2
+let diode = $diode_group
+* The core's share here is its bias generator reaching the sink through vbn_col and vbnc_col,
+* because the az switches hold the summing node on the buffer. It also holds the noise of the
+* reference current's 100 Mohm source, which feeds that generator.
+let sinkbias = total - pixel - sink - sample - buffer - vref - other - diode
 
 * Weight with the double-sampling high-pass 2 sin^2(pi f tpair), replaced by its mean above 1/(4 tpair).
 * Both Cs sample the same buffer output, so its noise takes the same weight.
 let low = f lt 1 / (4 * $tpair)
 let weight = low * 2 * sin(pi * f * $tpair)^2 + (1 - low)
 let top = f gt $fstop / 10
-let cumtotal = integ(total * weight)
-let cumtop = integ(total * weight * top)
-let cumpixel = integ(follower * weight)
-let cumswitch = integ(switch * weight)
-let cumdiode = integ(diode * weight)
-let cumrest = integ(rest * weight)
-let cumbuffer = integ(buffer * weight)
 let last = length(f) - 1
-let ptotal = cumtotal[last]
-let ptop = cumtop[last]
-let ppixel = cumpixel[last]
-let pswitch = cumswitch[last]
-let pdiode = cumdiode[last]
-let prest = cumrest[last]
-let pbuffer = cumbuffer[last]
+let cum = integ(total * weight)
+let ptotal = cum[last]
+let cum = integ(total * weight * top)
+let ptop = cum[last]
+let cum = integ(pixel * weight)
+let ppixel = cum[last]
+let cum = integ(sink * weight)
+let psink = cum[last]
+let cum = integ(sinkbias * weight)
+let psinkbias = cum[last]
+let cum = integ(sample * weight)
+let psample = cum[last]
+let cum = integ(buffer * weight)
+let pbuffer = cum[last]
+let cum = integ(vref * weight)
+let pvref = cum[last]
+let cum = integ(other * weight)
+let pother = cum[last]
+let cum = integ(diode * weight)
+let pdiode = cum[last]
 let ok = 0
-let ok = (prest ge 0) & (pdiode ge 0) & (pswitch gt 0) & (ppixel gt 0) & (pbuffer gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
+let ok = (psinkbias gt 0) & (pdiode gt 0) & (psample gt 0) & (ppixel gt 0) & (psink gt 0) & (pbuffer gt 0) & (pvref gt 0) & (pother gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
 if ok < 1
   echo noise: the signal sample spectrum misses a device group or is not rolled off at $fstop Hz
   quit 1
 end
 
-* noise_pixel is the follower and the sink at the column line, in two samples.
-let pixel = 1e6 * sqrt(2 * ppixel)
-let switchuv = 1e6 * sqrt(2 * pswitch)
+* Each group counts twice, once in each Cs sample.
+let pixeluv = 1e6 * sqrt(2 * ppixel)
+let sinkuv = 1e6 * sqrt(2 * psink)
+let sinkbiasuv = 1e6 * sqrt(2 * psinkbias)
+let sampleuv = 1e6 * sqrt(2 * psample)
+let buffer1 = 1e6 * sqrt(2 * pbuffer)
+let vref1 = 1e6 * sqrt(2 * pvref)
+let other1 = 1e6 * sqrt(2 * pother)
 let diodeuv = 1e6 * sqrt(2 * pdiode)
-* The reference buffer's noise and that of the core's bias are part of the rest, and so of noise_az.
-let azsample = 1e6 * sqrt(2 * prest)
-let bufferuv = 1e6 * sqrt(2 * pbuffer)
-set pixel = "$&pixel"
-set azsample = "$&azsample"
-echo signal and reset samples: follower and sink $&pixel uV
-echo signal and reset samples: sampling switches $&switchuv uV against $ktc uV from kT/Cs
+set pixeluv = "$&pixeluv"
+set sinkuv = "$&sinkuv"
+set sinkbiasuv = "$&sinkbiasuv"
+set buffer1 = "$&buffer1"
+set vref1 = "$&vref1"
+set other1 = "$&other1"
+echo signal and reset samples: pixel follower $&pixeluv uV, column sink devices $&sinkuv uV, sink bias from the core $&sinkbiasuv uV
+echo signal and reset samples: reference buffer and held vlo $&buffer1 uV, vref $&vref1 uV, other switches $&other1 uV
+echo signal and reset samples: sampling switches $&sampleuv uV in .noise, counted as kT/Cs
 echo signal and reset samples: photodiode shot noise $&diodeuv uV left out
-echo signal and reset samples: reference buffer, core bias and the rest $&azsample uV of which the buffer $&bufferuv uV
 
 * Cf voltage difference as az and pre open
 alterparam state=2
@@ -227,56 +261,50 @@ if np < 100
 end
 let f = frequency
 let total = onoise_spectrum^2
-let reference = onoise_n.xvref.xr1.nr1^2 + onoise_n.xvref.xr2.nr1^2 + onoise_n.xvref.xr3.nr1^2 + onoise_n.xvref.xr4.nr1^2 + onoise_r.xvref.xcd_hi.r1^2 + onoise_r.xvref.xcd_cm.r1^2 + onoise_r.xvref.xcd_lo.r1^2
-let switchaz = onoise_n.xstage.xaz_p.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n.xp.nsg13_hv_pmos^2
-let switchaz = switchaz + onoise_n.xstage.xaz_p2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_p2.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n2.xp.nsg13_hv_pmos^2
-* The pre, code and pull-down switches of Cf lie in the drawn core and count with the rest.
-let switch = switchaz
-let rest = total - reference - switch
-let top = f gt $fstop / 10
-let cumtotal = integ(total)
-let cumtop = integ(total * top)
+let azswitch = $azswitch_group
+let buffer = $buffer_group
+let vref = $vref_group
+let other = $other_group + $pixel_group + $sink_group + $shs_group + $diode_group
+* The core's share as az opens holds the OTA, the CMFB, the bias generator and the pre switches.
+let core = total - azswitch - buffer - vref - other
+
 * No later sample cancels the Cf sample, so none of its groups takes a weight.
-let cumreference = integ(reference)
-let cumswitch = integ(switch)
-let cumrest = integ(rest)
+let top = f gt $fstop / 10
 let last = length(f) - 1
-let ptotal = cumtotal[last]
-let ptop = cumtop[last]
-let preference = cumreference[last]
-let pswitch = cumswitch[last]
-let prest = cumrest[last]
+let cum = integ(total)
+let ptotal = cum[last]
+let cum = integ(total * top)
+let ptop = cum[last]
+let cum = integ(azswitch)
+let pazswitch = cum[last]
+let cum = integ(core)
+let pcore = cum[last]
+let cum = integ(buffer)
+let pbuffer = cum[last]
+let cum = integ(vref)
+let pvref = cum[last]
+let cum = integ(other)
+let pother = cum[last]
 let ok = 0
-let ok = (prest ge 0) & (preference gt 0) & (pswitch gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
+let ok = (pcore gt 0) & (pazswitch gt 0) & (pbuffer gt 0) & (pvref gt 0) & (pother gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
 if ok < 1
   echo noise: the auto-zero spectrum misses a device group or is not rolled off at $fstop Hz
   quit 1
 end
 
 * The Cf voltage difference reaches Vod with gain 1, so it is halved to refer it to the column line.
-* noise_vref is the vref taps' share of that sample.
-let vrefuv = 1e6 * sqrt(preference) / 2
-* noise_cf_clear is the kT/C that the az switches leave on Cf, since the preset replaces the charge left at clr.
-* The pre switches of the drawn core count in noise_az.
-let cfclear = 1e6 * sqrt(pswitch) / 2
-let azopen = 1e6 * sqrt(prest) / 2
-set vrefuv = "$&vrefuv"
-set cfclear = "$&cfclear"
-set azopen = "$&azopen"
-echo auto-zero opening: vref $&vrefuv uV and az switches $&cfclear uV and buffer, core and the rest $&azopen uV
-
-* noise_az is the sampling reference noise in both Cs samples, which refers 1:1, and the rest of the Cf sample, which refers at Cf/Cs.
-let parts = vector(2) * 0 - 1
-let parts[0] = $azsample
-let parts[1] = $azopen
-let ok = 0
-let ok = (vecmin(parts) gt 0) & (vecmax(parts) lt 1e5)
-if ok < 1
-  echo noise: an OTA sample is not a finite positive number
-  quit 1
-end
-let az = sqrt(parts[0]^2 + parts[1]^2)
-set az = "$&az"
+* noise_ktc_cf is the kT/C that the az switches leave on Cf, since the preset replaces the charge left at clr.
+let ktccf = 1e6 * sqrt(pazswitch) / 2
+let corecf = 1e6 * sqrt(pcore) / 2
+let buffer2 = 1e6 * sqrt(pbuffer) / 2
+let vref2 = 1e6 * sqrt(pvref) / 2
+let other2 = 1e6 * sqrt(pother) / 2
+set ktccf = "$&ktccf"
+set corecf = "$&corecf"
+set buffer2 = "$&buffer2"
+set vref2 = "$&vref2"
+set other2 = "$&other2"
+echo auto-zero opening: az switches $&ktccf uV, drawn core $&corecf uV, reference buffer and held vlo $&buffer2 uV, vref $&vref2 uV, other devices $&other2 uV
 
 * Vod noise in amp
 alterparam state=3
@@ -299,53 +327,86 @@ if np < 100
 end
 let f = frequency
 let total = onoise_spectrum^2
-let top = f gt $fstop / 10
-let cumtotal = integ(total)
-let cumtop = integ(total * top)
+let network = $pixel_group + $sink_group + $sample_group + $buffer_group + $vref_group + $other_group + $diode_group
+let network = network + onoise_n.xstage.xaz_n.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n.xp.nsg13_hv_pmos^2 + onoise_n.xstage.xaz_n2.xn.nsg13_hv_nmos^2 + onoise_n.xstage.xaz_n2.xp.nsg13_hv_pmos^2
+* The core's share in amp holds the OTA, the CMFB, the bias generator and the Cf switches.
+let core = total - network
+
 * The OTA offset is not stored in az, so nothing cancels its low-frequency noise and amp takes no weight.
-let cumamp = integ(total)
+let top = f gt $fstop / 10
 let last = length(f) - 1
-let ptotal = cumtotal[last]
-let ptop = cumtop[last]
-let pamp = cumamp[last]
+let cum = integ(total)
+let ptotal = cum[last]
+let cum = integ(total * top)
+let ptop = cum[last]
+let cum = integ(core)
+let pcore = cum[last]
+let cum = integ(network)
+let pnetwork = cum[last]
 let ok = 0
-let ok = (pamp gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
+let ok = (pcore gt 0) & (pnetwork gt 0) & (ptop lt 0.25 * ptotal) & (ptotal gt 0)
 if ok < 1
   echo noise: the amplify spectrum misses a device group or is not rolled off at $fstop Hz
   quit 1
 end
-* noise_amp is the Vod noise of the whole amp network, halved to refer it to the column line.
-let ampuv = 1e6 * sqrt(pamp) / 2
-set ampuv = "$&ampuv"
+* Vod noise is halved to refer it to the column line.
+let otaamp = 1e6 * sqrt(pcore) / 2
+let networkamp = 1e6 * sqrt(pnetwork) / 2
+set otaamp = "$&otaamp"
+set networkamp = "$&networkamp"
 
-* total and a last check against nan
+* terms by block, then a last check against nan
 * A term that failed to compute keeps the sentinel -1.
-let terms = vector(6) * 0 - 1
-let terms[0] = $ktc
-let terms[1] = $az
-let terms[2] = $ampuv
-let terms[3] = $pixel
-let terms[4] = $vrefuv
-let terms[5] = $cfclear
+let terms = vector(12) * 0 - 1
+let terms[0] = $ktcsignal
+let terms[1] = $ktcreset
+let terms[2] = $ktccf
+let terms[3] = $pixeluv
+let terms[4] = $sinkuv
+let terms[5] = $sinkbiasuv
+let terms[6] = sqrt($buffer1^2 + $buffer2^2)
+let terms[7] = sqrt($vref1^2 + $vref2^2)
+let terms[8] = sqrt($other1^2 + $other2^2)
+let terms[9] = $corecf
+let terms[10] = $otaamp
+let terms[11] = $networkamp
 let ok = 0
 let ok = (vecmin(terms) gt 0) & (vecmax(terms) lt 1e5)
 if ok < 1
   echo noise: a term is not a finite positive number
   quit 1
 end
-let read = sqrt(terms[0]^2 + terms[1]^2 + terms[2]^2 + terms[3]^2 + terms[4]^2 + terms[5]^2)
+let read = sqrt(mean(terms^2) * length(terms))
 let ok = 0
 let ok = (read gt 0) & (read lt 1e5)
 if ok < 1
   echo noise: the total is not a finite positive number
   quit 1
 end
-echo noise_ktc_cs_uv = $ktc
-echo noise_az_uv = $az
-echo noise_amp_uv = $ampuv
-echo noise_pixel_uv = $pixel
-echo noise_vref_uv = $vrefuv
-echo noise_cf_clear_uv = $cfclear
+let term = terms[0]
+echo noise_ktc_signal_uv = $&term
+let term = terms[1]
+echo noise_ktc_reset_uv = $&term
+let term = terms[2]
+echo noise_ktc_cf_uv = $&term
+let term = terms[3]
+echo noise_pixel_follower_uv = $&term
+let term = terms[4]
+echo noise_sink_devices_uv = $&term
+let term = terms[5]
+echo noise_sink_bias_uv = $&term
+let term = terms[6]
+echo noise_ref_buffer_uv = $&term
+let term = terms[7]
+echo noise_vref_uv = $&term
+let term = terms[8]
+echo noise_switches_other_uv = $&term
+let term = terms[9]
+echo noise_core_cf_uv = $&term
+let term = terms[10]
+echo noise_ota_amp_uv = $&term
+let term = terms[11]
+echo noise_amp_network_uv = $&term
 echo read_noise_uv = $&read
 quit 0
 .endc

@@ -115,8 +115,12 @@ puts "datasheet_plots: wrote doc/settle_step.png"
 set text [slurp [file join [run_folder $spec noise tt] run.log]]
 set data [file join $out noise.dat]
 set channel [open $data w]
-foreach {name label} {noise_ktc_cs_uv "kT/Cs" noise_pixel_uv "pixel and sink" noise_az_uv "az opening"
-                      noise_vref_uv "vref" noise_cf_clear_uv "az switches" noise_amp_uv "OTA in amp"
+foreach {name label} {noise_ktc_signal_uv "kT/C shs" noise_ktc_reset_uv "kT/C shr"
+                      noise_ktc_cf_uv "kT/C Cf" noise_pixel_follower_uv "follower"
+                      noise_sink_devices_uv "sink devices" noise_sink_bias_uv "sink bias"
+                      noise_ref_buffer_uv "ref buffer" noise_vref_uv "vref"
+                      noise_switches_other_uv "other switches" noise_core_cf_uv "core at az"
+                      noise_ota_amp_uv "OTA in amp" noise_amp_network_uv "amp network"
                       read_noise_uv "total"} {
     if {![regexp -line "^$name = (\\S+)" $text -> value]} {
         error "datasheet_plots: the noise run printed no $name"
@@ -125,7 +129,7 @@ foreach {name label} {noise_ktc_cs_uv "kT/Cs" noise_pixel_uv "pixel and sink" no
 }
 close $channel
 gnuplot noise [list \
-    "set terminal pngcairo size 640,360 font ',9' noenhanced" \
+    "set terminal pngcairo size 900,360 font ',9' noenhanced" \
     "set output '[file join $doc noise_terms.png]'" \
     "set title 'Input-referred read noise terms at tt, estimate (noise bench, extracted core)'" \
     "set ylabel 'uV rms'" "set style fill solid 0.6" "set boxwidth 0.6" "set grid ytics" \
