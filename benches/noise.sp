@@ -73,10 +73,11 @@ set num_threads=1
 echo ngspice has no periodic noise analysis and its devices are silent in transient. This read noise is an estimate from .noise plus sampled kT/C.
 
 * band and read timing
-* Integrate from 1 kHz, where the 1 Gohm DC paths are open, to 1 GHz, because the switch gates move in about 1 ns.
-* The small switch nodes keep about a tenth of a sample's power in the top decade, so a run stops above a quarter.
+* Integrate from 1 kHz, where the 1 Gohm DC paths are open, to 10 GHz. The switch gates move in about
+* 1 ns, so the decade above 1 GHz overstates each sample a little, but at ff_3v6_m20c the Cf sample
+* still held 29 % of its power between 100 MHz and 1 GHz. A run stops above a quarter in the top decade.
 set fstart = 1e3
-set fstop = 1e9
+set fstop = 1e10
 * shs opens at the end of clock 15 and shr at the end of clock 34, of 40 ns
 set tpair = 7.6e-7
 
