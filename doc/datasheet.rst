@@ -308,7 +308,99 @@ Read noise
 
 .. image:: noise_terms.png
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in each switch state plus the sampled kT/C, referred to the column line. In the CI run it was 300.8 uV rms at tt, against the specification's 400 uV, and misses the 300 uV stretch figure. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against the bench's 64.4 uV for both samples (`make records`).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise in each switch state plus the sampled kT/C, referred to the column line. The noise bench runs .noise in the signal sample state (weighted by the double-sampling high-pass and counted once for each Cs), as az and pre open (the Cf sample) and in amp, from 1 kHz to 10 GHz. It prints each term below and their root sum of squares as read_noise_uv. The specification's 400 uV row and the 300 uV stretch row are judged at tt, and the project row read_noise_corners holds the estimate to 400 uV at every corner, so that the bench runs and prints at each of them.
+
+The drawn core is flat in the extracted netlist, so its devices keep no names. The bench names every device outside the core and gives the core's share of each state as what is left of that state's total. In the signal sample state the az switches hold the summing node on the buffer, and the core's share is the noise of its bias generator that reaches the column sink through vbn_col and vbnc_col (with the 100 Mohm source of the reference current).
+
+.. list-table:: Read noise terms in uV rms at the column line (noise bench on commit b4c00fa, extracted core, `signoff sim signoff/column.toml noise` at each corner)
+   :header-rows: 1
+
+   * - Term
+     - Block and state
+     - tt
+     - ss_3v0_m20c
+     - ss_3v0_85c
+     - ff_3v6_m20c
+   * - noise_ktc_signal_uv
+     - kT/Cs of the signal sample
+     - 45.5
+     - 39.9
+     - 47.4
+     - 44.1
+   * - noise_ktc_reset_uv
+     - kT/Cs of the reset sample
+     - 45.5
+     - 39.9
+     - 47.4
+     - 44.1
+   * - noise_ktc_cf_uv
+     - az switches on Cf as az opens
+     - 19.4
+     - 18.4
+     - 21.3
+     - 18.2
+   * - noise_pixel_follower_uv
+     - pixel follower, row select, pixel reset and the array's capacitor, both samples
+     - 59.3
+     - 51.4
+     - 65.0
+     - 57.1
+   * - noise_sink_devices_uv
+     - column sink transistors, both samples
+     - 69.5
+     - 57.9
+     - 70.6
+     - 68.3
+   * - noise_sink_bias_uv
+     - bias generator through vbn_col and vbnc_col, both samples
+     - 217.0
+     - 184.8
+     - 224.4
+     - 209.7
+   * - noise_ref_buffer_uv
+     - reference buffer, clear-kick compensation and held vlo, both samples and Cf
+     - 32.7
+     - 30.2
+     - 34.2
+     - 31.1
+   * - noise_vref_uv
+     - vref taps, both samples and Cf
+     - 31.8
+     - 27.9
+     - 32.3
+     - 31.3
+   * - noise_switches_other_uv
+     - every other switch and plate outside the core, both samples and Cf
+     - 2.2
+     - 2.2
+     - 2.4
+     - 2.1
+   * - noise_core_cf_uv
+     - OTA, CMFB, bias and pre switches of the core as az opens
+     - 26.9
+     - 22.8
+     - 28.2
+     - 25.8
+   * - noise_ota_amp_uv
+     - OTA, CMFB, bias and Cf switches of the core in amp
+     - 167.5
+     - 151.4
+     - 181.1
+     - 158.2
+   * - noise_amp_network_uv
+     - amp switch, Cs plates and ADC load in amp
+     - 24.3
+     - 21.1
+     - 25.3
+     - 23.0
+   * - read_noise_uv
+     - total
+     - 302.4
+     - 263.1
+     - 317.8
+     - 290.3
+
+The sampling switches themselves give 43.0 uV for both samples in .noise at tt, which the kT/Cs terms stand for. The photodiode's shot noise (42.0 uV at tt) is signal noise and is left out. The sink bias is the largest term, and the estimate misses the 300 uV stretch figure at tt. A filter of a kit rhigh and cap_cmim on vbn_col, outside the drawn core, brought the estimate to 215 to 225 uV, but every filter tried made the lag of the inl bench grow, to between 0.02 and 0.6 % of full scale at tt against 0.003 % without it, because the sink's gate charge kicks the high-impedance filter node in every read and most in the first read after reset. The bias therefore stays unfiltered. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against 64.4 uV from the bench for both samples (`make records`).
 
 Offset and gain spread
 ----------------------
@@ -464,7 +556,7 @@ cds_core (ota, cmfb, bias_gen and both cf_trim arrays) is drawn by layout/cds_co
 Known limits
 ------------
 
-The read noise estimate (300.8 uV rms at tt) misses the 300 uV stretch figure by 0.8 uV. The largest term is the noise sampled when az opens (221 uV), and no change has been tried against it because the stretch figure gates nothing.
+The read noise estimate (302.4 uV rms at tt) misses the 300 uV stretch figure. The largest term is the noise of the core's bias generator that reaches the column sink through vbn_col (217 uV), and the rhigh and cap_cmim filters tried on vbn_col made the inl lag grow.
 
 The OTA offset is not stored, so every column carries a fixed offset (sigma about 11 mV at the output) that a dark read of each column must remove after the ADC.
 
