@@ -18,15 +18,15 @@ All runs were whole-column reads of the inl bench's deck at code 8 with the extr
      - 220.7
      - 0.0797
      - 0.0199
-   * - 120 kohm, 10 pF
+   * - 130 kohm, 10 pF
      - 218.5
      - 0.0418
      - 0.0227
-   * - 60 kohm, 10 pF
+   * - 65 kohm, 10 pF
      - 225.0
      - 0.0531
      - 0.0249
-   * - 60 kohm, 5 pF
+   * - 65 kohm, 5 pF
      - 245.8
      - 0.0538
      - 0.0262
