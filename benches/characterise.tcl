@@ -38,7 +38,12 @@ proc prepare {name corner} {
     global out
     set dir [file join $out $name]
     file mkdir $dir
-    set context [corners::prepare $corner]
+    # Take the corner's netlists as make prepared them, because two steps that prepare
+    # one corner at once would run signoff into the same folder
+    if {![corners::current $corner]} {
+        error "the netlists of $corner are missing or older than the cells; make prepares them"
+    }
+    set context [corners::context $corner]
     corners::use $corner
     return [dict merge $context [dict create dir $dir]]
 }
@@ -95,15 +100,12 @@ proc step_dark {corner} {
     set run [reads_of $context dark -code 7 -levels {0 0 0 0} -step 2e-9 -save $saves \
         -extra {".option reltol=1e-3 xtrtol=7"} -post [list \
         [format "meas tran pd_reset find v(pd) at=%s" [column::ns [expr {[column::read_start 2] + 22 * $column::clock}]]] \
-        [format "meas tran pd_late find v(pd) at=%s" [column::ns [expr {[column::read_start 2] + 50 * $column::clock}]]] \
-        "let pd_above_mv = 1e3 * (pd_reset - [dict get $context supply])" "print pd_above_mv" \
-        "let pd_droop_mv_us = 1e3 * (pd_reset - pd_late) / [expr {28 * $column::clock * 1e6}]" "print pd_droop_mv_us"]]
+        "let pd_above_mv = 1e3 * (pd_reset - [dict get $context supply])" "print pd_above_mv"]]
     set log [file join [dict get $context dir] dark.log]
-    set pd [measure::read_log $log {pd_above_mv pd_droop_mv_us}]
+    set pd [measure::read_log $log {pd_above_mv}]
     set figures [dict create integration_us [format %.2f [expr {$integration_clocks * $column::clock * 1e6}]] \
         long_integration_us [format %.2f [expr {$integration_factor * $integration_clocks * $column::clock * 1e6}]] \
-        pd_above_vdd_mv [format %.2f [dict get $pd pd_above_mv]] \
-        pd_droop_mv_us [format %.3f [dict get $pd pd_droop_mv_us]]]
+        pd_above_vdd_mv [format %.2f [dict get $pd pd_above_mv]]]
     foreach {name index} {own 1 long 2 own_after 3} {
         lassign [dark_of $run $index] column vod
         dict set figures dark_column_${name}_mv [format %.3f $column]

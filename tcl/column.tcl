@@ -50,8 +50,10 @@ namespace eval column {
     variable pause_after -1
     variable pause_clocks 0
 
-    # options that every deck of this process starts from (column::options)
-    variable defaults {}
+    # options that every deck of this process starts from (column::options); a caller may
+    # set them before a bench sources this file again
+    variable defaults
+    if {![info exists defaults]} { set defaults {} }
 
     # a run whose CPU time stands still for this many polls has stalled
     variable stall_polls 20
