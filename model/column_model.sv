@@ -36,8 +36,11 @@ module column_model (
     real vod_max   = 1.9967;
     real noise     = 1.0;
 
-    // Seed of the kT/C noise, advanced by every draw
+    // Seed of the kT/C noise, advanced by every draw in either sampling process
+    // It is set at its declaration, so that a parameter file loaded at time zero keeps its seed.
+    /* verilator lint_off PROCASSINIT */
     int  seed      = 1;
+    /* verilator lint_on PROCASSINIT */
 
     // Photodiode level, sampled column levels and feedback preset
     real vpd;
@@ -46,43 +49,55 @@ module column_model (
     real preset;
     logic pd_reset;
 
+    // Name the parameters that must be above zero, and those that must not be below it
+    // Names are compared with == throughout, because Icarus 13 compiles no inside expression
+    // and matches no string in a case statement.
+    function automatic bit positive_parameter(input string name);
+        return name == "cs" || name == "cf0" || name == "a0" || name == "slew" || name == "tau"
+            || name == "a_sf" || name == "a_sh";
+    endfunction
+
+    function automatic bit not_negative_parameter(input string name);
+        return name == "dc1" || name == "dc2" || name == "dc4" || name == "dc8" || name == "cp"
+            || name == "noise";
+    endfunction
+
     // Set one parameter by name
     function automatic void set_parameter(input string name, input real value);
         if (value != value || value > 1.0e300 || value < -1.0e300)
             $fatal(1, "column_model: parameter %s is not a finite number", name);
-        case (name)
-            "vdd":       vdd = value;
-            "temp":      temp = value;
-            "cs":        cs = value;
-            "cf0":       cf0 = value;
-            "dc1":       dc1 = value;
-            "dc2":       dc2 = value;
-            "dc4":       dc4 = value;
-            "dc8":       dc8 = value;
-            "cp":        cp = value;
-            "a0":        a0 = value;
-            "slew":      slew = value;
-            "tau":       tau = value;
-            "vpre":      vpre = value;
-            "a_sf":      a_sf = value;
-            "v_sf":      v_sf = value;
-            "vpd_reset": vpd_reset = value;
-            "a_sh":      a_sh = value;
-            "vos":       vos = value;
-            "vod_min":   vod_min = value;
-            "vod_max":   vod_max = value;
-            "noise":     noise = value;
-            "seed": begin
-                if (value != $floor(value) || value < 1.0 || value > 2147483647.0)
-                    $fatal(1, "column_model: seed %g is not a positive integer", value);
-                seed = int'(value);
-            end
-            default: $fatal(1, "column_model: unknown parameter %s", name);
-        endcase
+        if (name == "vdd")             vdd = value;
+        else if (name == "temp")       temp = value;
+        else if (name == "cs")         cs = value;
+        else if (name == "cf0")        cf0 = value;
+        else if (name == "dc1")        dc1 = value;
+        else if (name == "dc2")        dc2 = value;
+        else if (name == "dc4")        dc4 = value;
+        else if (name == "dc8")        dc8 = value;
+        else if (name == "cp")         cp = value;
+        else if (name == "a0")         a0 = value;
+        else if (name == "slew")       slew = value;
+        else if (name == "tau")        tau = value;
+        else if (name == "vpre")       vpre = value;
+        else if (name == "a_sf")       a_sf = value;
+        else if (name == "v_sf")       v_sf = value;
+        else if (name == "vpd_reset")  vpd_reset = value;
+        else if (name == "a_sh")       a_sh = value;
+        else if (name == "vos")        vos = value;
+        else if (name == "vod_min")    vod_min = value;
+        else if (name == "vod_max")    vod_max = value;
+        else if (name == "noise")      noise = value;
+        else if (name == "seed") begin
+            if (value != $floor(value) || value < 1.0 || value > 2147483647.0)
+                $fatal(1, "column_model: seed %g is not a positive integer", value);
+            seed = int'(value);
+        end
+        else
+            $fatal(1, "column_model: unknown parameter %s", name);
 
         // Refuse values that no column can have
-        if ((name inside {"cs", "cf0", "a0", "slew", "tau", "a_sf", "a_sh"} && value <= 0.0)
-                || (name inside {"dc1", "dc2", "dc4", "dc8", "cp", "noise"} && value < 0.0)
+        if ((positive_parameter(name) && value <= 0.0)
+                || (not_negative_parameter(name) && value < 0.0)
                 || (name == "temp" && value <= -KELVIN))
             $fatal(1, "column_model: parameter %s = %g is out of range", name, value);
     endfunction
@@ -94,7 +109,7 @@ module column_model (
         for (int i = 0; i < word.len(); i++) begin
             if (word[i] >= "0" && word[i] <= "9")
                 digit = 1'b1;
-            else if (!(word[i] inside {".", "e", "E", "+", "-"}))
+            else if (word[i] != "." && word[i] != "e" && word[i] != "E" && word[i] != "+" && word[i] != "-")
                 return 1'b0;
         end
         return digit;
@@ -127,7 +142,7 @@ module column_model (
             text = line;
             for (int i = 0; i < line.len(); i++) begin
                 if (line[i] == "#") begin
-                    text = (i == 0) ? "" : line.substr(0, i - 1);
+                    text = line.substr(0, i - 1);
                     break;
                 end
             end
@@ -163,11 +178,9 @@ module column_model (
         return (value < vod_min) ? vod_min : (value > vod_max) ? vod_max : value;
     endfunction
 
-    // Draw the kT/C noise of one sample
-    function automatic real ktc_noise();
-        real sigma;
-        sigma = noise * $sqrt(BOLTZMANN * (temp + KELVIN) / cs);
-        return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    // Take the rms kT/C noise of one sample
+    function automatic real ktc_sigma();
+        return noise * $sqrt(BOLTZMANN * (temp + KELVIN) / cs);
     endfunction
 
     // Feedback capacitance of a trim code
@@ -205,10 +218,8 @@ module column_model (
     endfunction
 
     // Follow the photodiode onto the column line while the row is selected
-    always_comb begin
-        vpd = pd_reset ? vpd_reset : vpd_reset - exposure;
-        col = sel ? a_sf * vpd - v_sf : 0.0;
-    end
+    assign vpd = pd_reset ? vpd_reset : vpd_reset - exposure;
+    assign col = sel ? a_sf * vpd - v_sf : 0.0;
 
     // Hold the photodiode at its reset level from the reset to the reset sample
     initial pd_reset = 1'b0;
@@ -218,10 +229,23 @@ module column_model (
     // Sample the column line when shs and shr open
     // The switch leaves a charge on Cs that follows the column level, so a sample moves by
     // a_sh per volt of column.
+    // Each draw copies the module's seed in and back out. Verilator 5.046 makes a seed that
+    // only $dist_normal writes into a local of the calling function, which restarts at every
+    // call and so repeats one draw.
     initial vsig = 0.0;
     initial vrst = 0.0;
-    always @(negedge shs) vsig = a_sh * col + ktc_noise();
-    always @(negedge shr) vrst = a_sh * col + ktc_noise();
+    always @(negedge shs) begin : sample_signal
+        int state;
+        state = seed;
+        vsig = a_sh * col + ktc_sigma() * $dist_normal(state, 0, 1000000) / 1.0e6;
+        seed = state;
+    end
+    always @(negedge shr) begin : sample_reset
+        int state;
+        state = seed;
+        vrst = a_sh * col + ktc_sigma() * $dist_normal(state, 0, 1000000) / 1.0e6;
+        seed = state;
+    end
 
     // Empty the feedback capacitors in clr, and preset them to Vpre when pre opens
     initial preset = 0.0;
