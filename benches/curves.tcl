@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl production.tcl]
 source [file join $here .. tcl corners.tcl]
+source [file join $here .. tcl plot.tcl]
 
 set root [file dirname $here]
 cd $root
@@ -74,5 +75,5 @@ puts $channel "plot [join $plot ,],\
     3 with lines dashtype 2 lc rgb 'gray' title '+/-3 %', -3 with lines dashtype 2 lc rgb 'gray' notitle,\
     0 with lines lc rgb 'black' notitle"
 close $channel
-exec gnuplot $script
+plot::gnuplot $script
 puts "curves: wrote $png"

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here column.tcl]
+source [file join $here plot.tcl]
 
 set root [file dirname $here]
 set out [file join $root build plots]
@@ -42,7 +43,7 @@ proc gnuplot {name lines} {
     set channel [open $script w]
     puts $channel [join $lines "\n"]
     close $channel
-    exec gnuplot $script
+    plot::gnuplot $script
 }
 
 # Vod against the column difference, with the end-point INL

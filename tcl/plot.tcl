@@ -14,12 +14,22 @@ proc plot::quote {text} {
     return "'[string map {' ''} $text]'"
 }
 
+# Run gnuplot with the arguments and redirections of exec
+# gnuplot 6.0.2 crashes at start-up when HOME is set and empty, so it runs without HOME then.
+proc plot::gnuplot {args} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not installed (not found on PATH), no plot can be written; run ./setup.sh"
+    }
+    set command gnuplot
+    if {[info exists ::env(HOME)] && $::env(HOME) eq ""} {
+        set command [list env -u HOME gnuplot]
+    }
+    return [exec {*}$command {*}$args]
+}
+
 # Pick the PNG terminal that the installed gnuplot has
 proc plot::terminal {} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "plot::waves: gnuplot is not installed (not found on PATH), no plot can be written"
-    }
-    if {[catch {exec gnuplot -e "set terminal" </dev/null 2>@1} listing]} {
+    if {[catch {gnuplot -e "set terminal" </dev/null 2>@1} listing]} {
         error "plot::waves: gnuplot cannot list its terminals: $listing"
     }
     foreach name {pngcairo png} {
@@ -196,7 +206,7 @@ proc plot::waves {png title series} {
     set channel [open $script_file w]
     puts -nonewline $channel [script $terminal $png $title $panels $time_low $time_high]
     close $channel
-    if {[catch {exec gnuplot $script_file </dev/null 2>@1} output]} {
+    if {[catch {gnuplot $script_file </dev/null 2>@1} output]} {
         error "plot::waves: gnuplot failed on $script_file: $output"
     }
     if {![file exists $png] || [file size $png] == 0} {

@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here records.tcl]
 source [file join $here corners.tcl]
+source [file join $here plot.tcl]
 
 set root [file dirname $here]
 set records [file join $root build records]
@@ -33,7 +34,7 @@ proc gnuplot {name lines} {
     set channel [open $script w]
     puts $channel [join $lines \n]
     close $channel
-    exec gnuplot $script
+    plot::gnuplot $script
 }
 
 # Gain errors before trim and held after trim, per corner
