@@ -515,10 +515,13 @@ proc step_summary {} {
 
     # Plots
     lappend lines "## Plots" "" \
-        "Step: `tclsh tcl/record_plots.tcl` writes doc/mc_gain.png and doc/ramp_inl.png from the tables above." ""
-    foreach png {doc/mc_gain.png doc/ramp_inl.png} {
+        "Step: `tclsh tcl/record_plots.tcl` writes doc/mc_gain.png from the Monte Carlo tables and build/records/ramp_inl.png from the ramps." ""
+    foreach {png table} {doc/mc_gain.png mc_tt.dat build/records/ramp_inl.png ramp_tt.dat} {
         set file [file join $root $png]
-        if {![file isfile $file] || [file mtime $file] < [file mtime [file join $out mc_tt.dat]]} {
+        set source [file join $out $table]
+        if {![file isfile $file]} {
+            lappend problems "$png is missing"
+        } elseif {![file isfile $source] || [file mtime $file] < [file mtime $source]} {
             lappend problems "$png was not written from this run"
         }
     }
