@@ -385,6 +385,98 @@ Column model
 
 model/column_model.sv is a real-number SystemVerilog model of one column, run in Verilator (`make model` builds build/model/column_run, which drives the synthesised column_ctrl and the model). The column line is a_sf Vpd - v_sf, and the photodiode sits at vpd_reset from the pixel reset to the reset sample. Each sample takes a_sh times the column line, plus kT/C noise of Cs from a seeded generator. In amp, Vod slews from -Vpre and settles with one pole towards G(code) (Vrst - Vsig) / (1 + 1 / (A0 beta)) - Vpre + (1 + Cs/Cf) Vos, clipped to vod_min and vod_max, where G(code) = Cs / Cf(code), Cf(code) = Cf0 plus dc1, dc2, dc4 and dc8 for the bits that are set, and beta = Cf / (Cf + Cs + Cp).
 
+The model is one module, column_model, and compiles in Verilator 5 and in Icarus Verilog 13 (`iverilog -g2012`), with a timescale of 1 ns / 1 ps. You drive the phases as column_ctrl does, or from a testbench of your own, and set the photodiode drop before the signal sample. tests/model_noise.test builds a small testbench (tests/cases/model_noise_tb.sv) that reads one level twice in each simulator and fails when the two reads are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - sel, rst_pix, clr, az, pre, shs, shr, amp
+     - input logic
+     - phases of the read, active high, as column_ctrl drives them
+   * - code
+     - input logic [3:0]
+     - trim code, read when amp rises
+   * - exposure
+     - input real (V)
+     - photodiode drop below vpd_reset at the signal sample
+   * - col
+     - output real (V)
+     - column line, 0 V while sel is low
+   * - vod
+     - output real (V)
+     - outp - outn, 0 V in az
+
+The parameters are module variables with the tt values of the model bench as defaults. The task load_parameters(path) reads a file of "name value" lines with # comments and stops with $fatal on an unknown name, a word that is not a number, a value out of range or a file without parameters. The function set_parameter(name, value) sets one. column_run takes the file as +parameters=FILE. `make records` writes one file a corner and condition, build/records/parameters/CORNER_trim.par at the corner's process, 3.3 V and 27 C, and build/records/parameters/CORNER_hold.par at the corner's own supply and temperature. Each comes from the block benches of tcl/blocks.tcl on the extracted core, run with the corner's header and netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - Set by
+   * - vdd, temp
+     - V, C
+     - supply and temperature of the condition
+     - the condition
+   * - vpd_reset
+     - V
+     - photodiode level after the pixel reset
+     - the condition (equal to vdd)
+   * - cs, cf0
+     - F
+     - sampling capacitance and feedback capacitance at code 0
+     - blocks::capacitances
+   * - dc1, dc2, dc4, dc8
+     - F
+     - feedback capacitance of each code bit
+     - blocks::capacitances
+   * - cp
+     - F
+     - parasitic capacitance of a summing node
+     - blocks::capacitances
+   * - a0
+     - V/V
+     - chord gain of the OTA in the amplify phase
+     - blocks::transfer
+   * - vos
+     - V
+     - input offset of the OTA
+     - blocks::transfer
+   * - vod_min, vod_max
+     - V
+     - ends of the output range
+     - blocks::transfer
+   * - vpre
+     - V
+     - preset difference of the feedback capacitors
+     - blocks::transfer (vref)
+   * - a_sf, v_sf
+     - V/V, V
+     - pixel follower on the column sink, col = a_sf Vpd - v_sf
+     - blocks::transfer
+   * - slew, tau
+     - V/s, s
+     - slew rate and time constant of the amplify step
+     - blocks::settling
+   * - a_sh
+     - V/V
+     - sampling gain of the column line onto Cs
+     - blocks::sampling
+   * - noise
+     - 1
+     - scale of the kT/C draw, 0 to switch it off
+     - 1 in the records' files, 0 in the model bench
+   * - seed
+     - 1
+     - seed of the kT/C draw, a positive integer
+     - 1 in the records' files, the die's seed in the model bench
+
+The seed is a module variable, and each sample advances it, so two reads of one level differ by the kT/C noise in any testbench. In the test, Verilator 5.046 and Icarus 13 drew the same two reads from the default seed (0.823565 V and 0.823241 V, against 0.823300 V without noise).
+
 The model bench derives every parameter from block benches at its corner, at 3.3 V and 27 C and again at the corner's supply and temperature. Cs, Cf0, the trim units and Cp are read as admittances of the drawn core and the stage's sampling capacitors in the amplify phase, so the switches, the OTA input and the extracted wiring count. A0 is the chord of the core's DC transfer from -Vpre to 2 V - Vpre, and the output range ends where the incremental gain falls to a tenth of A0. The slew rate and tau come from an amplify-phase step of the core, Vpre from vref, a_sf and v_sf from the pixel on the column sink. a_sh comes from a primer, a dark and a bright read of the stage, the pixel and the drivers, because the switches' injected charge, the column line's last settling and the sampling reference's recovery all follow the column level. Without a_sh (1.0013 at tt) the model would lie about 0.1 % below the transistors, as worked out from the tt figures, and an a_sh taken from a shortened sequence with the photodiode held by a voltage source put the model 0.109 % above them at ss_3v0_85c in a run outside CI. The bench trims the model and the transistors with the same search at 3.3 V and 27 C, holds each code at the corner on the same die, and prints the held gain difference, with the model's kT/C draw switched off because the transistor runs are noiseless.
 
 .. list-table::
