@@ -39,8 +39,8 @@ signoff: all layout
 
 check: test layout rules signoff
 
-# Read the whole column once at tt and plot it
-demo: all
+# Trim the column at tt on the extracted core, read it at the code found and plot it
+demo: all layout
 	$(TCLSH) benches/demo.tcl
 
 # Measure the gain at every trim code at each corner on the extracted core and plot it

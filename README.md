@@ -55,18 +55,19 @@ The datasheet (doc/datasheet.rst) gives the read timing, the trim procedure, the
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Verilator 5, Tcl 8.6, Magic and netgen with the kit's technology files, KLayout (which signoff runs for DRC), the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys, gnuplot and netpbm for the plots, and `signoff`, the sign-off command that this project uses for every check. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items that signoff/pending lists.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Verilator 5, Tcl 8.6, Magic and netgen with the kit's technology files, KLayout (which signoff runs for DRC), the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys, gnuplot and netpbm for the plots, and `signoff`, the sign-off command that this project uses for every check. Run `./setup.sh` once, as root, before any target: it installs the Debian packages that the targets run (make, Tcl, patch, gnuplot, netpbm, g++) where they are missing, and checks the other tools, `$PDK_ROOT` and `$FLOW_HOME`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items that signoff/pending lists.
 
 ```
 make check     # builds the logic and the model, re-runs the sizing, runs the Tcl tests, draws the core,
                # measures its kit rules, then signoff run on each configuration
-make demo      # one whole-column read at tt: prints the samples and the gain, writes doc/column_read.png
+make demo      # trims the column at tt on the extracted core and reads it at the code found: prints the code,
+               # the core netlist, the samples, the gain and the run time, writes doc/column_read.png
 make curves    # the gain at every trim code at each corner on the extracted core (doc/gain_vs_code.png)
 make records   # the model's 256-level ramps, kT/C check, core offset and 1024-column Monte Carlo of trim
 make flow      # column_ctrl through the stock OpenROAD flow, with its slack and power
 ```
 
-`.ci/run` installs the packages it needs and calls `make check`. `make layout` draws the core into build/gds/cds_core.gds, `make rules` measures LU.b and the wide-line spacing on it, and `make layout-picture` writes doc/cds_core_layout.png. `make pdm` re-sizes the OTA by the potential distribution method and rewrites pdm/ota_sizes.spice. `tclsh tcl/datasheet_plots.tcl build/signoff/column/spec` writes the datasheet's INL, settling and noise plots from a signoff run of signoff/column.toml.
+`.ci/run` runs `./setup.sh` and then `make check`. `make layout` draws the core into build/gds/cds_core.gds, `make rules` measures LU.b and the wide-line spacing on it, and `make layout-picture` writes doc/cds_core_layout.png. `make pdm` re-sizes the OTA by the potential distribution method and rewrites pdm/ota_sizes.spice. `tclsh tcl/datasheet_plots.tcl build/signoff/column/spec` writes the datasheet's INL, settling and noise plots from a signoff run of signoff/column.toml.
 
 ![Two reads at tt](doc/column_read.png)
 
