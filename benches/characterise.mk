@@ -14,7 +14,7 @@ characterise: all layout
 	  cat $(CHARACTERISE)/*.txt; exit $$status
 
 characterise-runs: $(addprefix $(CHARACTERISE)/,dark_tt.txt dark_ss_3v0_85c.txt iref_0.9.txt iref_1.0.txt \
-	iref_1.1.txt supply.txt lag_tt.txt lag_ss_3v0_85c.txt power.txt)
+	iref_1.1.txt supply.txt powerup.txt lag_tt.txt lag_ss_3v0_85c.txt power.txt)
 
 # Run a step into its log, and show the log's end when it fails
 define characterise_step
@@ -33,5 +33,7 @@ $(CHARACTERISE)/iref_%.txt: build/corners/tt/header.spice $(CHARACTERISE_SOURCES
 	$(call characterise_step,iref $*)
 $(CHARACTERISE)/supply.txt: build/corners/tt/header.spice $(CHARACTERISE_SOURCES)
 	$(call characterise_step,supply)
+$(CHARACTERISE)/powerup.txt: build/corners/tt/header.spice $(CHARACTERISE_SOURCES)
+	$(call characterise_step,powerup)
 $(CHARACTERISE)/power.txt: $(CHARACTERISE_SOURCES) | build/corners/ss_3v0_85c/header.spice
 	$(call characterise_step,power)

@@ -13,6 +13,10 @@ file mkdir $out
 set integration_clocks 47
 set integration_factor 10
 
+# power-up ramp of vdd and the reference current, and the release of the logic's reset
+set powerup_ramp 1e-6
+set powerup_reset 2e-6
+
 # supply step, and the light of a full-scale and of an overloaded read
 set supply_step 0.02
 set light_overload [expr {2.0 * $column::light_full}]
@@ -189,11 +193,35 @@ proc step_power {} {
     write_figures [file join $out power.txt] $figures
 }
 
+# Power-up: vdd and the reference current ramp from zero while the logic is held in reset,
+# then a primer and four dark reads. The first read after the primer must lie within
+# 0.05 % of full scale of the fourth.
+proc step_powerup {} {
+    global powerup_ramp powerup_reset
+    set context [prepare powerup tt]
+    set clocks [expr {round(($powerup_reset - $column::t_reset) / $column::clock)}]
+    set column::t_reset [expr {$column::t_reset + $clocks * $column::clock}]
+    set column::t_first [expr {$column::t_first + $clocks * $column::clock}]
+    set run [reads_of $context powerup -code 7 -levels {0 0 0 0} -powerup $powerup_ramp]
+    set reads [dict get $run reads]
+    set first [dict get [lindex $reads 0] vod]
+    set fourth [dict get [lindex $reads 3] vod]
+    set difference [measure::lag_pct_fs $first $fourth]
+    write_figures [file join $::out powerup.txt] [dict create \
+        ramp_us [format %.2f [expr {$powerup_ramp * 1e6}]] \
+        reset_released_us [format %.3f [expr {$column::t_reset * 1e6}]] \
+        vod_first_v [format %.5f $first] vod_fourth_v [format %.5f $fourth] \
+        first_less_fourth_pct_fs [format %.4f $difference]]
+    if {$difference > 0.05} {
+        error [format "the first read after the primer lies %.4f %% FS from the fourth, over 0.05" $difference]
+    }
+}
+
 # Run one step
 set step [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 if {[info procs step_$step] eq ""} {
-    puts stderr "usage: tclsh benches/characterise.tcl dark|iref|supply|lag|power ARGUMENTS"
+    puts stderr "usage: tclsh benches/characterise.tcl dark|iref|supply|lag|powerup|power ARGUMENTS"
     exit 2
 }
 if {[catch {step_$step {*}$arguments} message options]} {

@@ -1,8 +1,9 @@
 * Whole-column bench fixture
 
 * supplies
-* vdd steps by vdd_step at vdd_step_at, which the deck writer sets beyond the run unless asked
-vdd vdd 0 pwl(0 {vdd} {vdd_step_at} {vdd} {vdd_step_at + 1n} {vdd + vdd_step})
+* vdd ramps from vdd_from over vdd_ramp and steps by vdd_step at vdd_step_at; the deck writer holds it
+* at vdd unless a run asks for a power-up or a step
+vdd vdd 0 pwl(0 {vdd_from} {vdd_ramp} {vdd} {vdd_step_at} {vdd} {vdd_step_at + 1n} {vdd + vdd_step})
 vddd vddd 0 {vddd}
 
 * 25 MHz clock at 1.2 V with 1 ns edges through 50 ohm, into the logic's pin load
@@ -33,7 +34,7 @@ rc2 c2_src code_in2 50
 rc3 c3_src code_in3 50
 
 * 10 uA reference with 100 Mohm of source impedance
-iref vdd iref_src {iref_bench}
+iref vdd iref_src pwl(0 {iref_bench * vdd_from / vdd} {vdd_ramp} {iref_bench})
 rref vdd iref_src 100meg
 rrefs iref_src iref 1k
 

@@ -186,6 +186,7 @@ let diode = $diode_group
 * The core's share here is its bias generator reaching the sink through vbn_col and vbnc_col,
 * because the az switches hold the summing node on the buffer. It also holds the noise of the
 * reference current's 100 Mohm source, which feeds that generator.
+* The sink bias filter's resistor and capacitor in the stage count here too.
 let sinkbias = total - pixel - sink - sample - buffer - vref - other - diode
 
 * Weight with the double-sampling high-pass 2 sin^2(pi f tpair), replaced by its mean above 1/(4 tpair).

@@ -36,8 +36,16 @@ xref vlo_held vsample vdd vss ref_buffer
 
 * The Cf far plates join the OTA outputs here, outside the drawn core, and the CMFB output
 * joins the folding-source gates.
-xcore inp inn outp outn outp outn vcmfb vcmfb vocm vhi vlo iref vbn_col vbnc_col clr clr_b pre pre_b amp amp_b
+xcore inp inn outp outn outp outn vcmfb vcmfb vocm vhi vlo iref vbn_core vbnc_col clr clr_b pre pre_b amp amp_b
 + code0 code1 code2 code3 code0_b code1_b code2_b code3_b vdd vss cds_core
+
+* column sink bias filter
+* The bias generator's noise on vbn_col was 217 of the 302 uV of read noise at tt. 30 kohm and 5 pF put a
+* pole near 800 kHz with the replica's own 1/gm, and the estimate falls to 257 uV. Larger resistors
+* filtered more but held the sink gate's kick from the column line into the next read (inl lag 0.056 %
+* FS at tt with 60 kohm and 5 pF, against 0.011 % FS here).
+xrfilt vbn_core vbn_col vss rhigh w=0.5u l=11u
+xcfilt vbn_col vss cap_cmim w=57.5u l=57.5u
 
 * estimated plate and wiring capacitance until the core is extracted
 * Column plates: the Metal5 bottom plate over field, about 0.012 fF/um2 of 1329 um2, plus 80 um of Metal2.

@@ -51,7 +51,7 @@ proc blocks::head {context title} {
         ".include [dict get $context header]" ".include [dict get $context netlist]"]
     if {[dict exists $context supply]} { lappend lines ".param vdd=[dict get $context supply]" }
     if {[dict exists $context logic]} { lappend lines ".param vddd=[dict get $context logic]" }
-    lappend lines "vdd vdd 0 {vdd}" "vddd vddd 0 {vddd}" ".param iref_bench=10u"
+    lappend lines "vdd vdd 0 {vdd}" "vddd vddd 0 {vddd}" ".param iref_bench=10u vdd_from={vdd} vdd_ramp=1n"
     foreach instance {iref rref rrefs} {
         lappend lines [line_of benches/column_fixture.spice $instance]
     }

@@ -172,6 +172,14 @@ proc column::circuit {options loads} {
     if {[dict get $options -logic] ne ""} { lappend lines ".param vddd=[dict get $options -logic]" }
     lappend lines ".param t_reset=[ns $t_reset]" ".param iref_bench=[dict get $options -iref]"
 
+    # Ramp the supply and the reference current up from zero over -powerup seconds, or
+    # start them at their values
+    if {[dict get $options -powerup] ne ""} {
+        lappend lines ".param vdd_from=0 vdd_ramp=[ns [dict get $options -powerup]]"
+    } else {
+        lappend lines ".param vdd_from={vdd} vdd_ramp=1n"
+    }
+
     # Step the supply by a height at an instant, or hold it
     set step [dict get $options -supply_step]
     if {[llength $step] == 2} {
@@ -191,7 +199,7 @@ proc column::circuit {options loads} {
     lappend lines {*}[dict get $options -extra]
 
     # Start the photodiode at its reset level, so the first read is a dark read
-    lappend lines ".ic v(pd)={vdd}"
+    lappend lines ".ic v(pd)={vdd_from}"
 
     # Give the floating switched-capacitor nodes a DC path for the operating point
     # A 1 Tohm shunt moves a 2 pF plate by under 1 uV over a read.
@@ -333,7 +341,7 @@ proc column::options {arguments} {
     variable defaults
     set options [dict merge [dict create \
         -header "" -netlist "" -code 8 -levels {0} -supply "" -logic "" -temp "" \
-        -save {} -wrdata "" -extra {} -post {} -step 1e-9 -iref 10e-6 -supply_step {}] $defaults]
+        -save {} -wrdata "" -extra {} -post {} -step 1e-9 -iref 10e-6 -supply_step {} -powerup ""] $defaults]
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
             error "column: unknown option $name"
