@@ -1,7 +1,7 @@
 Sink bias filter and the inl lag
 ================================
 
-The sink bias (vbn_col) carries 217 uV of the 300.8 uV read noise estimate at tt, from the bias generator in the drawn core. A kit rhigh and cap_cmim between the core's vbn_col pin and the sink gate were sized from .noise, and every filter that brought the estimate near 220 uV made the inl lag grow. The design keeps the unfiltered bias.
+The sink bias (vbn_col) carries 217 uV of the 300.8 uV read noise estimate at tt, from the bias generator in the drawn core. A kit rhigh and cap_cmim between the core's vbn_col pin and the sink gate were sized from .noise, and every filter that brought the estimate near 220 uV made the inl lag grow. The stage now carries a lighter filter, 30 kohm and 5 pF, chosen after the Cs column plates were cleared to vsample (see the note on the column plate clear level).
 
 The filter node has a high impedance, so the sink's own gate charge kicks it. The largest kick comes in the first read after reset, when the column line rises from zero and the sink's drain node from 0 V to 0.2 V: about 10 mV on 2.3 pF. That kick decays with the filter's time constant through the primer and the first reads, and the column level during the primer's pixel reset reaches the photodiode through the follower, so the first dark read after the primer reads differently from a dark read later on. Smaller kicks of up to 4 mV on 2.3 pF come in every read and depend on the column level. A bypass switch across the resistor, closed during clr, removes most of the first-read kick but leaves its own charge on the node and does not remove the later kicks.
 
@@ -56,3 +56,27 @@ All runs were whole-column reads of the inl bench's deck at code 8 with the extr
      - 0.0266
 
 The noise column counts the filter with its switch open. A switch that refreshes the node in every read also holds a sample of the pin's noise through shs and shr, which .noise does not see. A bias that must reach the sink at a low impedance, such as a sink with its own quiet replica or a bias generator with a filtered reference inside the core, is the remedy left open. The rhigh model makes noise in .noise: a 1.30 Mohm rhigh (w = 0.5 um, l = 400 um) gave exactly 4kTR at 1 Hz and 0.991 of kT/C into its 1 pF, at tt.
+
+With the plates cleared to vsample and the reset device at 0.45 um, the same inl deck (signoff sim of inl, outside CI) gave these figures. The noise is the noise bench's total at tt with its 10 GHz band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - Noise at tt (uV)
+     - Lag at tt (% FS)
+     - Lag at ss_3v0_85c (% FS)
+   * - none
+     - 302.8
+     - 0.0068
+     - 0.0382
+   * - 30 kohm, 5 pF
+     - 256.9
+     - 0.0111
+     - 0.0184
+   * - 60 kohm, 5 pF
+     - 247.0
+     - 0.0555
+     - 0.0211
+
+30 kohm and 5 pF is the design: with the replica's own 1/gm it puts a pole near 800 kHz, and its time constant of about 0.2 us lets each read's kick die out before the next read.
