@@ -17,9 +17,11 @@ set integration_factor 10
 set powerup_ramp 1e-6
 set powerup_reset 2e-6
 
-# supply step, and the light of a full-scale and of an overloaded read
+# supply step, and the light of a full-scale read (the inl bench's brightest, at least 1.0 V
+# of column swing at every corner) and of an overloaded read, twice as bright
 set supply_step 0.02
-set light_overload [expr {2.0 * $column::light_full}]
+set light_full_scale 2.7
+set light_overload [expr {2.0 * $light_full_scale}]
 
 # Report a step's progress
 proc say {text} {
@@ -123,12 +125,15 @@ proc step_dark {corner} {
 # low or high
 proc step_iref {scale} {
     set context [prepare iref_$scale tt]
-    set at [column::ns [expr {[column::read_start 1] + $column::amp_rise * $column::clock}]]
-    set options [list -iref [expr {10e-6 * $scale}] \
-        -post [list "meas tran iref_pin_v find v(iref) at=$at" "print iref_pin_v"]]
+    set options [list -iref [expr {10e-6 * $scale}]]
     set settle [bench_script $context benches/settle.tcl settle $options]
-    set pin [measure::read_log [file join [dict get $context dir] settle settle.log] {iref_pin_v}]
     set power [bench_script $context benches/power.tcl power $options]
+
+    # Read the pin voltage in amp of a dark read, where the core draws the most
+    set at [column::ns [expr {[column::read_start 1] + $column::amp_rise * $column::clock}]]
+    reads_of $context pin {*}$options -levels {0} -save {v(iref)} \
+        -extra {".option reltol=1e-3 xtrtol=7"} -post [list "meas tran iref_pin_v find v(iref) at=$at"]
+    set pin [measure::read_log [file join [dict get $context dir] pin.log] {iref_pin_v}]
     write_figures [file join $::out iref_$scale.txt] [dict create iref_ua [expr {10.0 * $scale}] \
         iref_pin_v [format %.4f [dict get $pin iref_pin_v]] gain_code8 [dict get $settle gain_code8] \
         settle_ns [dict get $settle time_ns] power_mw [dict get $power power_mw]]
@@ -156,9 +161,9 @@ proc step_supply {} {
 # Lag of a dark read after a full-scale read and after an overloaded one, against a dark
 # read after a dark read
 proc step_lag {corner} {
-    global light_overload
+    global light_full_scale light_overload
     set context [prepare lag_$corner $corner]
-    set run [reads_of $context lag -code 7 -levels [list 0 $column::light_full 0 $light_overload 0] \
+    set run [reads_of $context lag -code 7 -levels [list 0 $light_full_scale 0 $light_overload 0] \
         -extra {".option reltol=1e-3 xtrtol=7"}]
     set reads [dict get $run reads]
     set reference [dict get [lindex $reads 1] vod]
