@@ -523,14 +523,15 @@ set floorplan {
 }
 
 # Vertical connections on metal4: net, column, offset from the column's centre
+# The lsr spine keeps clear of lsn, whose coupling would carry outn into the reference shifter.
 set spines {
     vbnc bias -8.0  vbn bias -7.2  vtail bias -6.4  vcmfb_tail bias -5.6
     vbn_col bias -4.8  vbnc_col bias -4.0  vbpc bias -3.2  vbp bias -2.4
     ncs bias -1.6  bns bias -0.8  ccs bias 0.0  cbs bias 0.8  pcs bias 1.6
     bn ota -3.3  bp ota 3.3  tail ota 0.0  an ota -0.8  ap ota 0.8  outn ota -1.6  outp ota 1.6  inn ota -2.5  inp ota 2.5
-    cmfb_out cmfb -4.0  sum cmfb -3.2  lsp cmfb -2.4  lsn cmfb -1.6  lsr cmfb -0.8
+    cmfb_out cmfb -4.0  sum cmfb -3.2  lsp cmfb -2.4  lsn cmfb -1.6
     sa cmfb 0.0  sb cmfb 0.8  sc cmfb 1.6  sd cmfb 2.4  vocm cmfb 3.2
-    vbp cmfb 4.0
+    vbp cmfb 4.0  lsr cmfb 4.8
 }
 
 # Nets of the OTA drawn as mirror images about its centre
@@ -1117,6 +1118,58 @@ if {[catch {cf_array_draw} cf_info]} {
         }
         piece metal4 $net [expr {$side_x - 0.15}] $top [expr {$side_x + 0.15}] $jog_y
     }
+}
+
+# Bypass the level shifters with one cap_cmim each, top plate on the shifted node
+# The lsp and lsn capacitors lie over the empty part of the input pair's row, the lsr one over the
+# CMFB tails next to the vocm spine; all three hang their bottom plate on the low-impedance side.
+set bypass_w 22.0
+set bypass_l 6.05
+set ota_row_y [dict get $dev dm3 y]
+set tail_row_y [dict get $dev m18b y]
+set bypass_left [expr {$column_centre(ota) + 6.8}]
+set lsr_left [expr {$column_centre(cmfb) + 6.6}]
+set bypasses [list \
+    lsp outp $bypass_left [expr {$ota_row_y - 4.0}] \
+    lsn outn $bypass_left [expr {$ota_row_y + 4.0}] \
+    lsr vocm $lsr_left $tail_row_y]
+foreach {top bottom mim_left centre_y} $bypasses {
+    set mim_left [snap $mim_left]
+    set centre_y [snap $centre_y]
+    set mim_right [expr {$mim_left + $bypass_w}]
+    set plate_left [expr {$mim_left - 0.6}]
+    set plate_right [expr {$mim_right + 0.6}]
+    if {$plate_right > $supply_right + 1.5} {
+        puts stderr "Error: layout: the $top bypass capacitor reaches past the block"
+        exit 1
+    }
+
+    # Place the capacitor by its bottom plate
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim cb_$top w $bypass_w l $bypass_l doports 0
+    select cell cb_$top
+    move to [snap $plate_left]um [snap [expr {$centre_y - $bypass_l / 2.0 - 0.6}]]um
+    lappend pieces [list metal5 $bottom $plate_left [expr {$centre_y - $bypass_l / 2.0 - 0.6}] \
+        $plate_right [expr {$centre_y + $bypass_l / 2.0 + 0.6}]]
+
+    # Bottom plate to its spine on Metal5, just below the capacitor's centre
+    set spine_x [lindex [lsearch -inline -index 0 $spine_list $bottom] 1]
+    set wire_y [expr {$centre_y - 1.6}]
+    piece metal5 $bottom [expr {min($spine_x, $plate_left) - 0.15}] [expr {$wire_y - 0.2}] \
+        [expr {max($spine_x, $plate_left) + 0.15}] [expr {$wire_y + 0.2}]
+    via v4 $bottom $spine_x $wire_y
+
+    # Top plate out over the capacitor's edge on TopMetal1, then down to its spine, above the centre
+    set spine_x [lindex [lsearch -inline -index 0 $spine_list $top] 1]
+    set wire_y [expr {$centre_y + 1.6}]
+    if {$spine_x > $mim_right} {
+        rect metal6 [expr {$mim_right - 2.0}] [expr {$wire_y - 1.0}] [expr {$spine_x + 1.0}] [expr {$wire_y + 1.0}]
+    } else {
+        rect metal6 [expr {$spine_x - 1.0}] [expr {$wire_y - 1.0}] [expr {$mim_left + 2.0}] [expr {$wire_y + 1.0}]
+    }
+    rect via5 [expr {$spine_x - 0.45}] [expr {$wire_y - 0.45}] [expr {$spine_x + 0.45}] [expr {$wire_y + 0.45}]
+    piece metal5 $top [expr {$spine_x - 0.45}] [expr {$wire_y - 0.45}] [expr {$spine_x + 0.45}] [expr {$wire_y + 0.45}]
+    via v4 $top $spine_x $wire_y
 }
 
 # Check that no two nets touch on one metal
