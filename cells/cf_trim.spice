@@ -2,13 +2,15 @@
 .subckt cf_trim in out vpre clr clr_b pre pre_b amp amp_b code0 code1 code2 code3 code0_b code1_b code2_b code3_b vdd vss
 
 * fixed part, top plate on the summing node
-* Cf0 = 0.961 pF makes the least rise and the least fall of the gain over the four corners equal.
-* It is four equal pieces so that both sides share one common-centroid array. Four 12.60 um squares
-* (1.5 fF/um2 x 158.8 um2 plus 40 aF/um x 50.4 um each) give 0.9606 pF, 0.015 % under one 25.255 um square.
-xcf0_0 in fp cap_cmim w=12.60u l=12.60u
-xcf0_1 in fp cap_cmim w=12.60u l=12.60u
-xcf0_2 in fp cap_cmim w=12.60u l=12.60u
-xcf0_3 in fp cap_cmim w=12.60u l=12.60u
+* Cf0 = 0.958 pF puts code 7 on a gain of 2.000 at 3.3 V and 27 C on the column with the extracted core.
+* It is four equal pieces so that both sides share one common-centroid array. Each piece is
+* 12.60 um x 12.57 um (1.5 fF/um2 x 158.4 um2 plus 40 aF/um x 50.3 um), 0.57 fF under the 12.60 um
+* square that left code 7 at -0.255 %. The generator centres the plate, so l keeps to a 10 nm grid,
+* and one 10 nm step of l moves Cf0 by 0.76 fF, about 0.076 % of gain.
+xcf0_0 in fp cap_cmim w=12.60u l=12.57u
+xcf0_1 in fp cap_cmim w=12.60u l=12.57u
+xcf0_2 in fp cap_cmim w=12.60u l=12.57u
+xcf0_3 in fp cap_cmim w=12.60u l=12.57u
 
 * far plate to the output (clr, amp) or to the preset reference (pre)
 * Two gates for clr: Cf must empty within one clock, through clr and the az switch in series.

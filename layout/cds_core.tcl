@@ -15,6 +15,7 @@ proc cf_array_draw {} {
     set unit_pitch 3.56
     set row_pitch 3.58
     set cf0_side 12.6
+    set cf0_length 12.57
     set cf0_pitch 14.4
     set unit_edge [expr {3.5 * $unit_pitch + 1.54}]
     set cf0_inner [expr {$unit_edge + 0.6 + 6.9}]
@@ -67,7 +68,7 @@ proc cf_array_draw {} {
 
     # Generate one cell per device size
     set unit_cell [apply $generate cap_cmim w 1.88 l 1.88 wmin 1.14 lmin 1.14 doports 0]
-    set cf0_cell [apply $generate cap_cmim w $cf0_side l $cf0_side doports 0]
+    set cf0_cell [apply $generate cap_cmim w $cf0_side l $cf0_length doports 0]
     set end_cell [apply $generate cap_cmim w $cf0_side l 1.88 wmin 1.14 lmin 1.14 doports 0]
     set nmos_cell [apply $generate sg13_hv_nmos w 2 l 0.45 nf 1 botc 0 doports 0]
     set pmos_cell [apply $generate sg13_hv_pmos w 2 l 0.4 nf 1 topc 0 doports 0]

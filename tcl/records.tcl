@@ -147,13 +147,16 @@ proc records::drawn_capacitors {{trim cells/cf_trim.spice} {stage cells/cds_stag
     if {![regexp -line {^\s*set cf0_side\s+([0-9.]+)\s*$} $text -> cf0_side]} {
         error "records: $layout sets no cf0_side"
     }
+    if {![regexp -line {^\s*set cf0_length\s+([0-9.]+)\s*$} $text -> cf0_length]} {
+        error "records: $layout sets no cf0_length"
+    }
     if {![regexp -line {set unit_cell \[apply \$generate cap_cmim w ([0-9.]+) l ([0-9.]+)} $text \
             -> unit_width unit_length]} {
         error "records: $layout draws no unit cell"
     }
     foreach size [dict get $sizes cf0] {
-        if {[lindex $size 0] != $cf0_side || [lindex $size 1] != $cf0_side} {
-            error "records: a Cf0 piece is $size um in the schematic and $cf0_side um square in the layout"
+        if {[lindex $size 0] != $cf0_side || [lindex $size 1] != $cf0_length} {
+            error "records: a Cf0 piece is $size um in the schematic and $cf0_side x $cf0_length um in the layout"
         }
     }
     foreach key {bit0 bit1 bit2 bit3} {

@@ -98,13 +98,25 @@ test records-cap-2 {the drawn sizes of the stage and the trim array} -body {
     set sizes [records::drawn_capacitors]
     list [dict get $sizes cs] [llength [dict get $sizes cf0]] [lindex [dict get $sizes cf0] 0] \
         [llength [dict get $sizes bit0]] [llength [dict get $sizes bit3]] [lindex [dict get $sizes bit3] 7]
-} -result {{{36.46 36.46}} 4 {12.60 12.60} 1 8 {1.88 1.88}}
+} -result {{{36.46 36.46}} 4 {12.60 12.57} 1 8 {1.88 1.88}}
 
 test records-cap-3 {a layout that draws another Cf0 piece fails} -body {
     set text [measure::read_file [file join $records::root layout cds_core.tcl] layout]
     regsub -line {^(\s*set cf0_side\s+)[0-9.]+} $text {\112.0} text
     records::drawn_capacitors cells/cf_trim.spice cells/cds_stage.spice [work_file layout.tcl $text]
-} -returnCodes error -result {records: a Cf0 piece is 12.60 12.60 um in the schematic and 12.0 um square in the layout}
+} -returnCodes error -result {records: a Cf0 piece is 12.60 12.57 um in the schematic and 12.0 x 12.57 um in the layout}
+
+test records-cap-3b {a layout that draws the Cf0 piece at another length fails} -body {
+    set text [measure::read_file [file join $records::root layout cds_core.tcl] layout]
+    regsub -line {^(\s*set cf0_length\s+)[0-9.]+} $text {\112.6} text
+    records::drawn_capacitors cells/cf_trim.spice cells/cds_stage.spice [work_file layout.tcl $text]
+} -returnCodes error -result {records: a Cf0 piece is 12.60 12.57 um in the schematic and 12.6 x 12.6 um in the layout}
+
+test records-cap-3c {a layout that sets no Cf0 length fails} -body {
+    set text [measure::read_file [file join $records::root layout cds_core.tcl] layout]
+    regsub -line {^\s*set cf0_length\s+[0-9.]+\n} $text {} text
+    records::drawn_capacitors cells/cf_trim.spice cells/cds_stage.spice [work_file layout.tcl $text]
+} -returnCodes error -match glob -result {records: * sets no cf0_length}
 
 test records-cap-4 {a trim array without its bit 3 units fails} -body {
     set text [measure::read_file [file join $records::root cells cf_trim.spice] netlist]
