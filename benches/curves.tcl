@@ -29,29 +29,64 @@ if {[llength $argv] == 1} {
     exit 0
 }
 
-# Take each corner's header and cell netlist (extracted core) from signoff, one corner at a
-# time, and measure the corners in parallel
-set children {}
+# Take each corner's header and cell netlist (extracted core) from signoff, one corner at a time
 foreach corner $corners {
     if {[catch {corners::prepare $corner} message]} {
         puts stderr "curves: $message"
         exit 1
     }
-    puts "curves: measuring $corner (log in [file join $dir $corner.log])"
-    lappend children $corner [open |[list [info nameofexecutable] [info script] $corner 2>@1] r]
 }
 
-# Keep each corner's output in its log
-set failed 0
-foreach {corner channel} $children {
-    set text [read $channel]
+# Limit the corners measured at once, CURVES_JOBS of them (all by default)
+set jobs [llength $corners]
+if {[info exists env(CURVES_JOBS)]} {
+    set jobs $env(CURVES_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "curves: CURVES_JOBS is \"$jobs\", not a positive count"
+        exit 1
+    }
+}
+
+# Start a corner's child, its output read back when it ends
+proc start_corner {corner} {
+    global dir running
+    puts "curves: measuring $corner (log in [file join $dir $corner.log])"
+    flush stdout
+    set channel [open |[list [info nameofexecutable] [info script] $corner 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set running $corner [dict create channel $channel text ""]
+    fileevent $channel readable [list read_corner $corner]
+}
+
+# Collect a corner's output, and keep it in its log once the child ends
+proc read_corner {corner} {
+    global dir running failed done
+    set channel [dict get $running $corner channel]
+    dict append running $corner text [read $channel]
+    if {![eof $channel]} return
     set log [open [file join $dir $corner.log] w]
-    puts -nonewline $log $text
+    puts -nonewline $log [dict get $running $corner text]
     close $log
+    fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         puts stderr "curves: $corner failed: $message"
         set failed 1
     }
+    dict unset running $corner
+    incr done
+}
+
+# Measure the corners, at most jobs of them at a time
+set running [dict create]
+set failed 0
+set done 0
+set waiting $corners
+while {$done < [llength $corners]} {
+    while {[llength $waiting] > 0 && [dict size $running] < $jobs} {
+        start_corner [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+    }
+    vwait done
 }
 if {$failed} { exit 1 }
 
