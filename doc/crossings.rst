@@ -343,6 +343,41 @@ Reset row line of 5 kohm
 
 The reset row line was later cut to about 5 kohm (cells/column.spice, xrrow), because 20 kohm left a bright photodiode short of a full reset at ss_3v0_85c. In the CI run of commit 882a6cf, with the extracted core, the project row column_settling_ff_hot_low_supply gave 0.150 mV at ff, 3.0 V and 85 C (trim_span), and inl gave a lag of 0.029 % of full scale at ss_3v0_85c. The other crossings of this section were not run again with the shorter line.
 
+Held gain with code 7 centred
+-----------------------------
+
+The Cf0 pieces were later shortened so that code 7 sits on 2.000 at 3.3 V and 27 C (doc/failures/trim_code_centre.rst). On commit 843ff89 the gain bench ran once more at the two crossings of the held-gain table, on the nominal die (``--samples 0``) with the extracted core. Each run took about 165 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process corner
+     - Supply
+     - Temperature
+     - Trimmed code
+     - Gain error at 3.3 V and 27 C
+     - Held gain error
+     - Dark offset
+     - settle_diff_mv
+   * - ff (bcs passives)
+     - 3.0 V
+     - 85 C
+     - 7
+     - -0.105 %
+     - -0.126 %
+     - 61.8 mV
+     - 0.152
+   * - ss (wcs passives)
+     - 3.6 V
+     - -20 C
+     - 7
+     - +0.020 %
+     - +0.049 %
+     - -0.4 mV
+     - 0.102
+
+Both dies trim to code 7 and hold it. The bench prints the trimmed gain to four decimals (1.9979 and 2.0004), so moving the die from 3.3 V and 27 C to the crossing moves the gain at code 7 by about -0.02 % at ff, 3.0 V and 85 C and by about +0.03 % at ss, 3.6 V and -20 C.
+
 Run time
 --------
 

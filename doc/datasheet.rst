@@ -457,7 +457,9 @@ column_ctrl is checked by a self-checking bench in Verilator around the model (b
 Layout
 ------
 
-cds_core (ota, cmfb, bias_gen and both cf_trim arrays) is drawn by layout/cds_core.tcl in Magic from the kit's device generators, 152.5 um x 162.5 um (24694 um2). The input pair is a cross-quad with dummies, the mirror, cascode and CMFB pairs are ABBA rows about the OTA's axis, and the Cf pieces and units of both sides form one common-centroid array in a ring of dummies. The OTA outputs, the Cf far plates, the CMFB output and the folding-source gates are separate pins, which cds_stage joins. In the CI run the kit's DRC found no error and LVS matched, and `make rules` measured a largest substrate-tie distance of 13.3 um against the 20 um of LU.b and no wide-line spacing violations.
+cds_core (ota, cmfb, bias_gen and both cf_trim arrays) is drawn by layout/cds_core.tcl in Magic from the kit's device generators, 152.5 um x 162.5 um (24694 um2). The input pair is a cross-quad with dummies, the mirror, cascode and CMFB pairs are ABBA rows about the OTA's axis, and the Cf pieces and units of both sides form one common-centroid array in a ring of dummies. The OTA outputs, the Cf far plates, the CMFB output and the folding-source gates are separate pins, which cds_stage joins. Each CMFB level shifter is bypassed by a 202 fF cap_cmim between Metal5 and TopMetal1, the lsp and lsn ones over the empty part of the input pair's row and the lsr one over the CMFB tails, so they add no area. In the CI run the kit's DRC found no error and LVS matched, and `make rules` measured a largest substrate-tie distance of 13.3 um against the 20 um of LU.b and no wide-line spacing violations. On commit 843ff89, with the bypass capacitors and the shorter Cf0 pieces, `signoff run signoff/cds_core.toml` ended SIGNOFF PASS (no DRC error, 133 devices and 30 ports matched) and `make rules` again gave 13.3 um and no wide-line spacing violations.
+
+The extracted netlist holds five nodes that connect to nothing, each with 3.4 to 8.4 fF, which signoff ties to ground through 1e15 ohm. They are the bodies of the five rhigh resistors (the three level shifters and the two CMFB degeneration resistors), which Magic extracts as nodes of their own. They cannot be tied or removed without shorting the resistors, and their capacitance is already in the kit's rhigh model, which puts 5.97 fF (61.67 um) or 2.44 fF (24.61 um) of body capacitance at the two ends (an ngspice AC run of the model at tt).
 
 .. image:: cds_core_layout.png
 
