@@ -10,7 +10,7 @@ file mkdir $dir
 set corners $corners::names
 
 # Measure one corner: a primer, then a dark and a bright read at every code, in one session
-if {[llength $argv] == 1} {
+if {[llength $argv] == 1 && [lindex $argv 0] ne "plot"} {
     set corner [lindex $argv 0]
     set folder [file join $dir $corner]
     file mkdir $folder
@@ -29,66 +29,86 @@ if {[llength $argv] == 1} {
     exit 0
 }
 
-# Take each corner's header and cell netlist (extracted core) from signoff, one corner at a time
+# Measure every corner, unless the argument plot asks only for the plot of the last tables
+if {$argv ne "plot"} {
+    # Take each corner's header and cell netlist (extracted core) from signoff, one corner at a time
+    foreach corner $corners {
+        if {[catch {corners::prepare $corner} message]} {
+            puts stderr "curves: $message"
+            exit 1
+        }
+    }
+
+    # Limit the corners measured at once, CURVES_JOBS of them (all by default)
+    set jobs [llength $corners]
+    if {[info exists env(CURVES_JOBS)]} {
+        set jobs $env(CURVES_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            puts stderr "curves: CURVES_JOBS is \"$jobs\", not a positive count"
+            exit 1
+        }
+    }
+
+    # Start a corner's child, its output read back when it ends
+    proc start_corner {corner} {
+        global dir channels outputs
+        puts "curves: measuring $corner (log in [file join $dir $corner.log])"
+        flush stdout
+        set channel [open |[list [info nameofexecutable] [info script] $corner 2>@1] r]
+        fconfigure $channel -blocking 0
+        set channels($corner) $channel
+        set outputs($corner) ""
+        fileevent $channel readable [list read_corner $corner]
+    }
+
+    # Collect a corner's output, and keep it in its log once the child ends
+    proc read_corner {corner} {
+        global dir channels outputs failed done
+        set channel $channels($corner)
+        append outputs($corner) [read $channel]
+        if {![eof $channel]} return
+        set log [open [file join $dir $corner.log] w]
+        puts -nonewline $log $outputs($corner)
+        close $log
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            puts stderr "curves: $corner failed: $message"
+            set failed 1
+        }
+        unset channels($corner)
+        incr done
+    }
+
+    # Measure the corners, at most jobs of them at a time
+    array set channels {}
+    set failed 0
+    set done 0
+    set waiting $corners
+    while {$done < [llength $corners]} {
+        while {[llength $waiting] > 0 && [array size channels] < $jobs} {
+            start_corner [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+        }
+        vwait done
+    }
+    if {$failed} { exit 1 }
+}
+
+# Require a whole table from every corner
 foreach corner $corners {
-    if {[catch {corners::prepare $corner} message]} {
-        puts stderr "curves: $message"
+    set table [file join $dir $corner.dat]
+    if {![file isfile $table]} {
+        puts stderr "curves: $table is missing"
+        exit 1
+    }
+    set channel [open $table]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $rows] != 16} {
+        puts stderr "curves: $table holds [llength $rows] codes, not 16"
         exit 1
     }
 }
-
-# Limit the corners measured at once, CURVES_JOBS of them (all by default)
-set jobs [llength $corners]
-if {[info exists env(CURVES_JOBS)]} {
-    set jobs $env(CURVES_JOBS)
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        puts stderr "curves: CURVES_JOBS is \"$jobs\", not a positive count"
-        exit 1
-    }
-}
-
-# Start a corner's child, its output read back when it ends
-proc start_corner {corner} {
-    global dir running
-    puts "curves: measuring $corner (log in [file join $dir $corner.log])"
-    flush stdout
-    set channel [open |[list [info nameofexecutable] [info script] $corner 2>@1] r]
-    fconfigure $channel -blocking 0
-    dict set running $corner [dict create channel $channel text ""]
-    fileevent $channel readable [list read_corner $corner]
-}
-
-# Collect a corner's output, and keep it in its log once the child ends
-proc read_corner {corner} {
-    global dir running failed done
-    set channel [dict get $running $corner channel]
-    dict append running $corner text [read $channel]
-    if {![eof $channel]} return
-    set log [open [file join $dir $corner.log] w]
-    puts -nonewline $log [dict get $running $corner text]
-    close $log
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        puts stderr "curves: $corner failed: $message"
-        set failed 1
-    }
-    dict unset running $corner
-    incr done
-}
-
-# Measure the corners, at most jobs of them at a time
-set running [dict create]
-set failed 0
-set done 0
-set waiting $corners
-while {$done < [llength $corners]} {
-    while {[llength $waiting] > 0 && [dict size $running] < $jobs} {
-        start_corner [lindex $waiting 0]
-        set waiting [lrange $waiting 1 end]
-    }
-    vwait done
-}
-if {$failed} { exit 1 }
 
 # Plot the transfer with the limits of the trim span
 set plot {}

@@ -279,13 +279,15 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882
 Trim
 ----
 
-Cf = Cf0 + code x dC with Cf0 = 0.961 pF (four equal pieces a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. The extraction adds plate-edge and wiring capacitance, so the model bench reads Cf0 = 0.962 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.58 %.
+Cf = Cf0 + code x dC with Cf0 = 0.958 pF (four equal pieces of 12.60 um x 12.57 um a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. Cf0 is sized so that code 7 sits on a gain of 2.000 at 3.3 V and 27 C on the column with the extracted core. On commit 843ff89 the trim bench at tt found code 7 with the gain 0.028 % below 2.000, where the earlier 12.60 um squares gave 0.255 % below. The extraction adds plate-edge and wiring capacitance, so in the CI run of commit 882a6cf, with those squares, the model bench read Cf0 = 0.962 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.58 %.
 
 The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C, in one run of the whole column. It starts with a primer read, then reads the first code that the search asks for, a dark read and a bright read. Each later code is loaded through code_load on the clock edge that starts a spacer read, which no figure uses, and is then read dark and bright. On an ss die the first read after a code load lies about 0.2 mV off at the output, and a dark read right after a bright one carries the column's lag; without the spacer the gain read about 0.02 % low, and with it the same code read the same gain twice in a row and within 0.002 % of a run of its own. The benches simulate these reads with a 2 ns time step, which moved the gain by at most 0.006 % against 1 ns on three dies and conditions; the inl, settle, power and chain_inl benches keep 1 ns, because 2 ns halved the lag that inl reads. Each read takes the column line where it has settled (two clocks after shs opens for the signal level, one clock after shr opens for the reset level, just before the next event that moves it) and Vod 500 ns after amp rises, and the gain comes from the dark and the bright read of the code. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
 
 .. image:: gain_vs_code.png
 
-The curves come from `make curves` on commit 628160d: every code at each corner, read in one session a corner (a primer, then a spacer, a dark and a bright read a code) on a die without mismatch, with the extracted core. The gain at code 0 lies 3.97 % (ss_3v0_85c) to 4.02 % (tt) above 2.000 and the gain at code 15 4.66 % (ss_3v0_m20c) to 4.80 % (ff_3v6_m20c) below it. Code 7 is the trimmed code at tt and at both ss corners, with the gain 0.23 to 0.26 % below 2.000, and code 6 at ff_3v6_m20c, 0.28 % above it.
+The curves come from benches/curves.tcl (`make curves`) on commit 1b4c60e: every code at each corner, read in one session a corner (a primer, then a spacer, a dark and a bright read a code) on a die without mismatch, with the extracted core. The gain at code 0 lies 4.22 % (ss_3v0_85c) to 4.26 % (tt) above 2.000 and the gain at code 15 4.45 % (ss_3v0_m20c) to 4.60 % (ff_3v6_m20c) below it. Code 7 reads -0.028 % at tt, -0.002 % at ss_3v0_m20c, -0.034 % at ss_3v0_85c and -0.081 % at ff_3v6_m20c, and one code near it moves the gain by 0.56 to 0.57 %.
+
+At a fixed code the gain moves little, so the held-gain error of a die is mostly where its code lands in its step, plus its capacitor mismatch. On the nominal die the gain bench trimmed the fast process at 3.3 V and 27 C to code 7 at -0.105 % and the slow process to code 7 at +0.020 %, and held code 7 at -0.126 % at ff, 3.0 V and 85 C and at +0.049 % at ss, 3.6 V and -20 C (doc/crossings.rst, commit 843ff89). The process thus moves the gain at code 7 by about 0.13 %, and the supply and the temperature by up to 0.08 % (ss from 3.6 V and -20 C to 3.0 V and 85 C). To move the gain at code 7, change Cf0. Each fF added to the Cf0 of a side lowers the gain by 0.100 %, which is the change that the trim bench at tt measured between the 12.60 um squares and the 12.57 um pieces (-2.28 fF, +0.227 %). A 10 nm change of the pieces' length moves Cf0 by 0.76 fF, about 0.076 % of gain. A change of dC moves the gain at code 7 by seven times as much per fF (0.70 %) and changes the step as well.
 
 Linearity and dynamic range
 ---------------------------
