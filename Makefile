@@ -44,7 +44,8 @@ demo: all
 	$(TCLSH) benches/demo.tcl
 
 # Measure the gain at every trim code at each corner on the extracted core and plot it
-# (about 20 minutes on five cores; CURVES_JOBS=3 measures three corners at a time)
+# (about 20 minutes on five cores; CURVES_JOBS=3 measures three corners at a time, and
+# tclsh benches/curves.tcl plot redraws the plot from the last tables)
 curves: all layout
 	$(TCLSH) benches/curves.tcl
 
