@@ -12,7 +12,7 @@ xrlsn lsn outn vss rhigh w=0.5u l={cmfb_l_rshift}
 xmlsr lsr vbp vdd vdd sg13_hv_pmos w={bias_w_mp0/4} l=4u
 xrlsr lsr vocm vss rhigh w=0.5u l={cmfb_l_rshift}
 * bypass across each shifter, top plate on the shifted node
-* 22 um x 6.05 um gives 202 fF, ten times what the extracted wiring puts on each shifted node, so
+* 22 um x 6.05 um gives 202 fF, about eight times what the extracted wiring puts on each shifted node, so
 * the shifter's 200 kohm no longer adds a pole to the common-mode loop.
 xcbp lsp outp cap_cmim w=22u l=6.05u
 xcbn lsn outn cap_cmim w=22u l=6.05u
