@@ -287,7 +287,7 @@ The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 
 
 The curves come from benches/curves.tcl (`make curves`) on commit 1b4c60e: every code at each corner, read in one session a corner (a primer, then a spacer, a dark and a bright read a code) on a die without mismatch, with the extracted core. The gain at code 0 lies 4.22 % (ss_3v0_85c) to 4.26 % (tt) above 2.000 and the gain at code 15 4.45 % (ss_3v0_m20c) to 4.60 % (ff_3v6_m20c) below it. Code 7 reads -0.028 % at tt, -0.002 % at ss_3v0_m20c, -0.034 % at ss_3v0_85c and -0.081 % at ff_3v6_m20c, and one code near it moves the gain by 0.56 to 0.57 %.
 
-At a fixed code the gain moves little, so the held-gain error of a die is mostly where its code lands in its step, plus its capacitor mismatch. On commit 13bd787 the gain bench with ``--samples 0`` trimmed the nominal die to code 7 at every corner and held it at -0.028 % (tt), -0.003 % (ss_3v0_m20c), -0.039 % (ss_3v0_85c) and -0.080 % (ff_3v6_m20c). At 3.3 V and 27 C it trimmed the fast process to code 7 at -0.105 % and the slow process to code 7 at +0.020 %, and at the crossings it held code 7 at -0.126 % (ff, 3.0 V and 85 C) and +0.049 % (ss, 3.6 V and -20 C), as doc/crossings.rst records. The process thus moves the gain at code 7 by about 0.13 %, and the supply and the temperature by up to 0.08 % (ss from 3.6 V and -20 C to 3.0 V and 85 C). To move the gain at code 7, change Cf0. Each fF added to the Cf0 of a side lowers the gain by 0.100 %, which is the change that the trim bench at tt measured between the 12.60 um squares and the 12.57 um pieces (-2.28 fF, +0.227 %). A 10 nm change of the pieces' length moves Cf0 by 0.76 fF, about 0.076 % of gain. A change of dC moves the gain at code 7 by seven times as much per fF (0.70 %) and changes the step as well.
+At a fixed code the gain moves little, so the held-gain error of a die is mostly where its code lands in its step, plus its capacitor mismatch. On commit 13bd787 the gain bench with ``--samples 0`` trimmed the nominal die to code 7 at every corner and held it at -0.028 % (tt), -0.003 % (ss_3v0_m20c), -0.039 % (ss_3v0_85c) and -0.080 % (ff_3v6_m20c). With ``--samples 4`` at tt and ff_3v6_m20c, every mismatch die also trimmed to code 7, and the largest held error was 0.064 % at tt and 0.114 % at ff_3v6_m20c. At 3.3 V and 27 C it trimmed the fast process to code 7 at -0.105 % and the slow process to code 7 at +0.020 %, and at the crossings it held code 7 at -0.126 % (ff, 3.0 V and 85 C) and +0.049 % (ss, 3.6 V and -20 C), as doc/crossings.rst records. The process thus moves the gain at code 7 by about 0.13 %, and the supply and the temperature by up to 0.08 % (ss from 3.6 V and -20 C to 3.0 V and 85 C). To move the gain at code 7, change Cf0. Each fF added to the Cf0 of a side lowers the gain by 0.100 %, which is the change that the trim bench at tt measured between the 12.60 um squares and the 12.57 um pieces (-2.28 fF, +0.227 %). A 10 nm change of the pieces' length moves Cf0 by 0.76 fF, about 0.076 % of gain. A change of dC moves the gain at code 7 by seven times as much per fF (0.70 %) and changes the step as well.
 
 Linearity and dynamic range
 ---------------------------
