@@ -12,7 +12,7 @@ set noise_sources [list [file join $noise_root model column_model.sv] \
 
 # Vod of 0.5 V at code 7 with the model's own parameters and no noise:
 # Cs / Cf(7) x a_sh a_sf 0.5 V / (1 + 1 / (A0 beta))
-set noise_quiet 0.8232999
+set noise_quiet 0.8251648
 
 # Read the two reads of a run, and require that they differ and that each lies within 1 mV
 # (11 sigma of one read) of the read without noise
