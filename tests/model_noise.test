@@ -64,7 +64,7 @@ puts "model_noise.test: reading a run's log"
 test model-noise-log-1 {two different noisy reads around the known quiet read pass} -body {
     set log [file join $noise_work good.log]
     set channel [open $log w]
-    puts $channel "first = 0.823564604\nsecond = 0.823240703"
+    puts $channel "first = 0.825429504\nsecond = 0.825105603"
     close $channel
     noise_reads $log
 } -result ok
