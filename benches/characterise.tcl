@@ -169,7 +169,8 @@ proc step_lag {corner} {
     set reference [dict get [lindex $reads 1] vod]
     set figures [dict create \
         vod_full_v [format %.4f [dict get [lindex $reads 2] vod]] \
-        vod_overload_v [format %.4f [dict get [lindex $reads 4] vod]]]
+        vod_overload_v [format %.4f [dict get [lindex $reads 4] vod]] \
+        column_overload_v [format %.4f [dict get [lindex $reads 4] vsig]]]
     foreach {name index} {full 3 overload 5} {
         dict set figures lag_after_${name}_pct_fs [format %.4f \
             [measure::lag_pct_fs [dict get [lindex $reads $index] vod] $reference]]

@@ -21,7 +21,7 @@ vpd pd_set 0 {vdd}
 rpd pd_set pd 1e9 noisy=0
 
 * column sink and the rest of the array
-xsink col vbn_col vbnc_col 0 col_sink
+xsink col vbn_col vbnc_col vlo vdd 0 col_sink
 xcarray col 0 cap_cmim w=36.46u l=36.46u
 
 * references

@@ -3,7 +3,7 @@
 
 * pixel and column sink
 xpix pd rst_row sel col vdd vss pixel_3t
-xsink col vbn_col vbnc_col vss col_sink
+xsink col vbn_col vbnc_col vlo vdd vss col_sink
 
 * references
 xvref vocm vlo vhi vdd vss vref

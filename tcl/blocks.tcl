@@ -194,7 +194,7 @@ proc blocks::transfer {context} {
 
     # pixel out of reset and selected, on the column sink that the core biases
     lappend lines "vpd pd 0 dc {vdd}" "vrow rst_row 0 {vdd}" "vsel sel 0 {vdd}" \
-        "xpix pd rst_row sel col vdd 0 pixel_3t" "xsink col vbn_col vbnc_col 0 col_sink"
+        "xpix pd rst_row sel col vdd 0 pixel_3t" "xsink col vbn_col vbnc_col vlo vdd 0 col_sink"
 
     lappend lines {*}[control_head $context]
     lappend lines "op" "set plot_op = \$curplot" "setplot const" \
@@ -341,7 +341,7 @@ proc blocks::sampling {context light} {
     # pixel on its photodiode and row line, into the column sink and the array
     lappend lines "xpix pd rst_row sel col vdd 0 pixel_3t" \
         [line_of cells/column.spice xrrow] [line_of cells/column.spice xcrow] \
-        [line_of benches/column_fixture.spice xpd] "xsink col vbn_col vbnc_col 0 col_sink" \
+        [line_of benches/column_fixture.spice xpd] "xsink col vbn_col vbnc_col vlo vdd 0 col_sink" \
         [line_of benches/column_fixture.spice xcarray] ".ic v(pd)={vdd}" ".option rshunt=1e12"
 
     # Take the settled column where the tester does and the held difference as az opens,

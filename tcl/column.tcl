@@ -31,11 +31,12 @@ namespace eval column {
 
     # The line's time constant is read from its tail against the settled level, this
     # many clocks after the sampling switch closed. A tail under tail_least at the later
-    # point is not read, because the photodiode's droop of about 1 mV/us moves the line
-    # by a tenth of a millivolt over the later part of the window.
+    # point is not read, because the photodiode's droop moves the line by a tenth of a
+    # millivolt over the window, which made the small tails of dark reads look up to half
+    # as slow again as the bright reads' large ones.
     variable tail_first 4
     variable tail_second 8
-    variable tail_least 0.2e-3
+    variable tail_least 0.5e-3
 
     # The light for the next read falls after the settled reset level. A level is an
     # exposure: light_full volts of control give 10 nA per volt over light_exposure
