@@ -472,7 +472,126 @@ The power bench averages both supplies over a lit read that follows the primer a
    * - column, the power row's figure
      - 0.849 mW
 
+The specification states the power at tt. At the other corners the same bench gave 0.687 mW (ss_3v0_m20c), 0.713 mW (ss_3v0_85c) and 0.973 mW (ff_3v6_m20c, the worst, with vdd at 3.6 V), in `make characterise` on commit d4bef81.
+
 The power row's figure leaves out column_ctrl's own logic power, because in the benches column_ctrl runs as compiled RTL under cosimulation and draws no current. The OpenROAD flow gives 73.9 uW for column_ctrl at 1.2 V and 25 MHz (typical Liberty, inputs switching once in ten clocks), so a column with its own column_ctrl takes 0.923 mW, still under the specification's 1.0 mW. A sequencer shared by the columns of an array divides that part by their number.
+
+Integration
+-----------
+
+The figures in this section come from `make characterise` on commit d4bef81 (benches/characterise.tcl, whole-column runs with the extracted core and the rest of the column from its schematics, one die without mismatch), unless a paragraph names the CI run.
+
+Output range
+~~~~~~~~~~~~
+
+The outputs settle around the output common mode that the CMFB takes from vocm (vdd / 2). The inl bench prints, at every corner, the range of Vod, of each output and of the output common mode over its six levels, from a dark read to a column swing of at least 1.0 V. Give the ADC this range plus the column offset spread (about +/-60 mV, see Offset and gain spread).
+
+OUTPUT_RANGE_TABLE
+
+Reference current
+~~~~~~~~~~~~~~~~~
+
+iref sinks into a diode-connected NMOS, so the pin sits at one gate-source voltage above vss, and the source that feeds it must keep its current down to that level. A 10 % change of iref moves the gain by a few ppm, because the gain is a ratio of capacitors, and moves the settling and the power about as much as the bias currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - iref (tt, 3.3 V)
+     - Pin voltage
+     - Gain at code 8
+     - Settling (0.1 %)
+     - Power
+   * - 9 uA
+     - 0.725 V
+     - 1.988009
+     - 295 ns
+     - 0.760 mW
+   * - 10 uA
+     - 0.735 V
+     - 1.988010
+     - 275 ns
+     - 0.825 mW
+   * - 11 uA
+     - 0.745 V
+     - 1.988045
+     - 258 ns
+     - 0.889 mW
+
+Power-up and reset
+~~~~~~~~~~~~~~~~~~
+
+Hold rst_n low until vdd, vddd and iref have settled. In the power-up step vdd and iref ramp from zero over 1 us and rst_n rises at 2.01 us. The photodiode starts at 0 V, so the first read after reset (the primer) is an overloaded read, and every read that follows it is settled: the first read after the primer lies 0.011 % of full scale from the fourth. The sink bias filter in the stage (30 kohm and 5 pF) settles in well under a read. Discard the primer, as every bench here does.
+
+After rst_n the trim register holds code 0, the highest gain (about 4.2 % above 2.000). Load the fused code through code_load and code_in before the first read that counts. code_load takes priority over the trim search. The held code is column_ctrl's code[3:0] output, which a tester can read back on column_ctrl's pins; the column netlist does not bring it out.
+
+Clock and start
+~~~~~~~~~~~~~~~
+
+Every figure here was simulated with a 25 MHz clock, and every phase is a whole number of clocks, so the timing of the read scales with the clock period. A slower clock lengthens every window, which the settling allows, and lengthens the integration, whose dark level is given below. A faster clock was not simulated.
+
+start is level-sensitive. column_seq samples it at the last clock of a read (clock 51) and, while idle, at every clock. Held high, it gives back-to-back reads of 52 clocks. Taken low, it lets the current read finish and leaves the column idle, with sel low, until start is high again at a clock edge. busy is high while a read is in progress.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+The hard reset follows vdd. A 20 mV step of vdd while the pixel is in reset (clock 19) moved the Vod of that read by 26.4 mV (1.32 times the step), because its signal level was sampled before the step and its reset level after it. The reads after the step moved by -6.1 mV (-0.31 times the step), because Vpre follows vdd. Keep vdd quiet between shs and the end of shr.
+
+Lag and overload
+~~~~~~~~~~~~~~~~
+
+A dark read was taken after a full-scale read (the inl bench's brightest light, at least 1.0 V of column swing at every corner) and after an overloaded read (twice that light), against a dark read after a dark read. In an overload the pixel follower turns off, and a clamp in col_sink holds the column line near 0.3 V, so that the column sink stays saturated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lag after full scale
+     - Lag after overload
+     - Column line in overload
+   * - tt
+     - 0.008 % FS
+     - 0.002 % FS
+     - 0.306 V
+   * - ss_3v0_85c
+     - 0.054 % FS
+     - 0.072 % FS
+     - 0.211 V
+
+Dark level and integration time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset PMOS leaves the photodiode about 9 mV above vdd (8.95 mV at tt, 8.77 mV at ss_3v0_85c), and the photodiode's junction to the PMOS n-well drains it slowly. When the row is deselected (sel low), the follower's source rises and its gate capacitance lifts the photodiode about 0.2 V above vdd, where the junction leaks much faster. The dark level therefore grows with the time that the row spends deselected and with temperature. The step reads back to back (1.88 us of integration, sel low for one clock) and then after a pause with start low (18.8 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integration
+     - Dark Vrst - Vsig
+     - Dark Vod + Vpre
+   * - tt
+     - 1.88 us
+     - 1.28 mV
+     - 1.1 mV
+   * - tt
+     - 18.8 us, row deselected
+     - 68.7 mV
+     - 136 mV
+   * - ss_3v0_85c
+     - 1.88 us
+     - 2.98 mV
+     - 5.1 mV
+   * - ss_3v0_85c
+     - 18.8 us, row deselected
+     - 107.5 mV
+     - 214 mV
+
+Remove the dark level with a dark read taken after the same integration (optical-black rows read in the same row timing). A pixel reset level some 0.3 V under vdd would keep the junction off, and belongs to the array's design.
+
+Area
+~~~~
+
+The drawn core is 152.46 um x 162.47 um (24694 um2, the drawn box that signoff reports as cds_core.area_um2). The rest of the stage is not drawn yet. Its capacitors alone take about 9900 um2: Cs_sig and Cs_rst (1329 um2 each), the reference buffer's 5 pF (3306 um2), the sink bias filter's 5 pF (3306 um2) and the hold's 1 pF (664 um2).
 
 Column model
 ------------
@@ -652,12 +771,12 @@ The extracted netlist holds five nodes that connect to nothing, each with 3.4 to
 Known limits
 ------------
 
-The read noise estimate (302.4 uV rms at tt) misses the 300 uV stretch figure. The largest term is the noise of the core's bias generator that reaches the column sink through vbn_col (217 uV), and the rhigh and cap_cmim filters tried on vbn_col made the inl lag grow.
+The dark level grows with the time that a row spends deselected, by about 70 mV of column over 18.8 us at tt and 108 mV at ss_3v0_85c, because a deselected row lifts the photodiode above vdd (see Dark level and integration time). Read optical-black rows with the same timing as the image rows.
 
 The OTA offset is not stored, so every column carries a fixed offset (sigma about 11 mV at the output) that a dark read of each column must remove after the ADC.
 
 The model's OTA gain does not depend on the output level, so its ramps carry no static nonlinearity, and its offset holds only the core's input offset. Use the transistor benches for INL and for the offset spread of a whole column.
 
-The dark read after the brightest read of inl lies 0.029 % of full scale above a dark read after a dark one at ss_3v0_85c in the CI run (0.003 to 0.004 % at the other corners). No row of the specification judges this lag.
+The dark read after the brightest read of inl lies LAG_CI of full scale from a dark read after a dark one in the CI run, and make characterise gave 0.054 % after a full-scale read and 0.072 % after an overloaded one at ss_3v0_85c. No row of the specification judges this lag.
 
-The design is signed off on the four corners of the specification's check and on one crossing (fast process at 3.0 V and 85 C) that a project row holds. The other crossings were run once outside CI, as doc/crossings.rst records. column_ctrl's own power is not in the power row's figure.
+The design is signed off on the four corners of the specification's check and on two crossings that project rows hold (fast process at 3.0 V and 85 C for the column settling, slow process at 3.6 V and -20 C for the extracted core's common-mode loop). The other crossings were run once outside CI, as doc/crossings.rst records. column_ctrl's own power is not in the power row's figure.

@@ -157,3 +157,68 @@ That change and the built column were then read by a reviewer who had no part in
      - minor
      - Budget corrected. On the extracted core the step is about 6.0 fF (0.62 %), because the extraction adds plate-edge capacitance to each unit.
      - trim_span at every corner on the extracted core. CI: at least +3.97 % and -4.66 %.
+
+Review of the drawn core and of a new user's first hour
+-------------------------------------------------------
+
+The column with its drawn core was then read by one reviewer, with the extracted netlist and the waveforms of whole reads at tt and ss_3v0_85c, and tried as a new user would from the README on a fresh clone. The same reading covered the plan of the drawn stage and of the column ramp ADC. Rows 28 and 31 to 36 belong to the drawn stage and the ADC, which are not built yet. The figures in the last column come from the CI run that the README names, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Held gain at a fixed code. Code 7 read -0.251 % at tt and moved only about 0.08 % over the corners, so trim_typical (0.255 %) and gain_error (0.311 %) were where the code landed, half a step from 2.000.
+     - serious
+     - The four Cf0 pieces a side are 12.60 um x 12.57 um (2.28 fF less a side), so code 7 sits on 2.000 at 3.3 V and 27 C on the column with the extracted core.
+     - trim and gain at every corner, and the project row trim_residual (the production trim of every die of the gain bench). CI: TRIM_CI. make curves before the clear-level change: code 7 at -0.028 % (tt) to -0.081 % (ff_3v6_m20c). The held code at the crossings is in doc/crossings.rst.
+   * - 24
+     - Read noise. 217 of the 302 uV at tt was the bias generator's noise reaching the column sink through vbn_col, which the bench had lumped with the rest.
+     - serious
+     - 30 kohm of rhigh and 5 pF of cap_cmim in the stage filter vbn_col, and an overload clamp in col_sink keeps the filtered gate from being kicked (doc/failures: sink bias filter, overload kick). The noise bench names every term by block, and runs at every corner through the project row read_noise_corners.
+     - noise at every corner, and the power-up step of make characterise (first read after the primer 0.011 % FS from the fourth). CI: NOISE_CI.
+   * - 25
+     - Common-mode loop of the extracted core: 49.5 deg at ss_3v0_m20c and 48.7 deg at ss, 3.6 V and -20 C, from the unbypassed level-shift nodes.
+     - serious
+     - A 202 fF cap_cmim across each CMFB level shifter, and the lsr spine moved away from lsn (8.48 fF to 0.24 fF). The project row pm_common_mode_ss_3v6_m20c holds the crossing on the extracted core.
+     - ota_ac of signoff/cds_core.toml at every corner and at the crossing. CI: PMCM_CI.
+   * - 26
+     - Column settling. The bright read's reset level still rose 0.5 mV after the instant that the benches called settled at ss_3v0_85c, so the true sampled-settled difference was about 0.52 mV against the 0.24 mV printed.
+     - moderate
+     - clr takes the Cs column plates to vsample, which draws no net charge from the reference, so the clear-kick compensation and its driver are gone. The light of the next read starts at clock 39 and the settled reset level is taken before it, 17 clocks after shr closed. The benches read the line's time constant from its tails and fail below five time constants.
+     - The project row column_settling (gain bench, every die and corner), which prints line_tau_ns and settled_taus. CI: SETTLE_CI.
+   * - 27
+     - Photodiode above vdd after reset (12.9 mV at tt), drooping about 1 mV/us, so the dark level grows with integration time and temperature.
+     - moderate
+     - The reset PMOS is 0.45 um wide (0.3 um left a bright photodiode short of a full reset). The dark level is stated against integration time. The run found a larger effect: a deselected row lifts the photodiode about 0.2 V above vdd (doc/failures: photodiode of a deselected row).
+     - The dark step of make characterise at tt and ss_3v0_85c: the photodiode sits 8.95 mV above vdd after reset at tt, and the dark Vod + Vpre is 1.1 mV after 1.88 us and 136 mV after 18.8 us with the row deselected (5.1 and 214 mV at ss_3v0_85c).
+   * - 28
+     - Extracted asymmetry of outp and outn, vocm near outp, trim units off the array's centre.
+     - minor
+     - Not built yet: it belongs to the drawn stage, with the capacitor array.
+     - Not run.
+   * - 29
+     - Five floating conductors in the extracted core.
+     - minor
+     - They are the bodies of the five rhigh resistors, which Magic extracts as nodes of their own, and cannot be tied without shorting the resistors. The kit's rhigh model already puts that capacitance at the resistor's ends (an ngspice AC run gave 5.97 fF for the 61.67 um resistor and 2.44 fF for the 24.61 um one).
+     - LVS of signoff/cds_core.toml, which matches.
+   * - 30
+     - A new user's first hour: make demo stopped without gnuplot and read the schematic core at code 8, make records ended with an error, the model's kT/C noise vanished in a testbench of one's own, and Icarus could not compile the model.
+     - serious
+     - ./setup.sh installs and checks what the targets use, and .ci/run calls it. The demo trims on the extracted core and reads at the code found. records checks each plot where it is written. The model keeps its seed as module state and compiles in Icarus. Plots run gnuplot without an empty HOME, where gnuplot 6.0.2 crashes.
+     - tests/model_noise.test under Verilator and Icarus, in CI. A fresh clone with an empty HOME ran ./setup.sh, make demo and make records (exit 0); the README gives each target's time.
+   * - 31 to 36
+     - Cs of eight 12.6 um units, the shared ramp, its span, the comparator noise, the CPU of a conversion and the latch's overload code.
+     - blocking to minor
+     - Not built yet: they belong to the drawn stage and the column ramp ADC.
+     - Not run.
+   * - 37
+     - Deck times written with four significant figures in ns, so from 10 us on every edge was rounded to 10 ns.
+     - minor
+     - tcl/column.tcl writes every time in ns to 1 fs.
+     - The known-answer tests ns-1 and light-pwl-1 (a light pulse at 12.06 us) in tests/column.test, in CI.

@@ -347,7 +347,7 @@ proc blocks::sampling {context light} {
     # Take the settled column where the tester does and the held difference as az opens,
     # in the dark read and the bright read after the primer
     lappend lines {*}[control_head $context]
-    lappend lines [format "tran 1n %.6gn 0 4n" [expr {[column::read_start 2] * 1e9 + 37 * $clock_ns}]] \
+    lappend lines [format "tran 1n %.6gn 0 4n" [expr {[column::read_start 2] * 1e9 + ($column::rst_settled + 1) * $clock_ns}]] \
         "let held = (v(xstage.rst) - v(xstage.inn)) - (v(xstage.sig) - v(xstage.inp))"
     foreach {tag read} {dark 1 bright 2} {
         set start [expr {[column::read_start $read] * 1e9}]

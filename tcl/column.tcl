@@ -33,7 +33,9 @@ namespace eval column {
     # many clocks after the sampling switch closed. A tail under tail_least at the later
     # point is not read, because the photodiode's droop moves the line by a tenth of a
     # millivolt over the window, which made the small tails of dark reads look up to half
-    # as slow again as the bright reads' large ones.
+    # as slow again as the bright reads' large ones. A line that settles fast (ff) is read
+    # earlier, from tail_early to tail_first.
+    variable tail_early 2
     variable tail_first 4
     variable tail_second 8
     variable tail_least 0.5e-3
@@ -231,6 +233,7 @@ proc column::read_measures {index} {
     variable amp_valid
     variable sig_settled
     variable rst_settled
+    variable tail_early
     variable tail_first
     variable tail_second
     set start [read_start $index]
@@ -249,7 +252,7 @@ proc column::read_measures {index} {
 
     # Read the tail of the line after each sampling switch closed
     foreach {name close} [list sig $shs_close rst $shr_close] {
-        foreach {point after} [list 1 $tail_first 2 $tail_second] {
+        foreach {point after} [list 0 $tail_early 1 $tail_first 2 $tail_second] {
             lappend lines [format "meas tran v%stail%d_%d find v(col) at=%s" $name $point $index \
                 [ns [expr {$start + ($close + $after) * $clock}]]]
         }
@@ -276,16 +279,24 @@ proc column::line_settling {reads} {
     variable shr_close
     variable sig_settled
     variable rst_settled
+    variable tail_early
     variable tail_first
     variable tail_second
-    set dt [expr {($tail_second - $tail_first) * $clock}]
+    set late [expr {($tail_second - $tail_first) * $clock}]
+    set early [expr {($tail_first - $tail_early) * $clock}]
     set tau 0.0
     set tails 0
     foreach read $reads {
         foreach name {sig rst} {
             set settled [dict get $read v$name]
-            set value [tail_tau [expr {[dict get $read ${name}_tail1] - $settled}] \
-                [expr {[dict get $read ${name}_tail2] - $settled}] $dt]
+            set distances {}
+            foreach point {0 1 2} {
+                lappend distances [expr {[dict get $read ${name}_tail$point] - $settled}]
+            }
+            set value [tail_tau [lindex $distances 1] [lindex $distances 2] $late]
+            if {$value eq ""} {
+                set value [tail_tau [lindex $distances 0] [lindex $distances 1] $early]
+            }
             if {$value ne ""} {
                 set tau [expr {max($tau, $value)}]
                 incr tails
@@ -444,7 +455,8 @@ proc column::read_run {log first last} {
     for {set bit 0} {$bit < 4} {incr bit} { lappend names held_bit${bit}_$first }
     for {set index $first} {$index <= $last} {incr index} {
         lappend names vsig_$index vrst_$index vsigset_$index vrstset_$index outp_$index outn_$index \
-            vsigtail1_$index vsigtail2_$index vrsttail1_$index vrsttail2_$index
+            vsigtail0_$index vsigtail1_$index vsigtail2_$index vrsttail0_$index vrsttail1_$index \
+            vrsttail2_$index
     }
     set values [measure::read_log $log $names]
     set supply [dict get $values supply_$first]
@@ -463,7 +475,8 @@ proc column::read_run {log first last} {
             vrst [dict get $values vrstset_$index] \
             vsig_sampled [dict get $values vsig_$index] \
             vrst_sampled [dict get $values vrst_$index] \
-            sig_tail1 [dict get $values vsigtail1_$index] sig_tail2 [dict get $values vsigtail2_$index] \
+            sig_tail0 [dict get $values vsigtail0_$index] sig_tail1 [dict get $values vsigtail1_$index] \
+            sig_tail2 [dict get $values vsigtail2_$index] rst_tail0 [dict get $values vrsttail0_$index] \
             rst_tail1 [dict get $values vrsttail1_$index] rst_tail2 [dict get $values vrsttail2_$index] \
             outp [dict get $values outp_$index] outn [dict get $values outn_$index] \
             vod [expr {[dict get $values outp_$index] - [dict get $values outn_$index]}]]

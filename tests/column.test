@@ -96,9 +96,12 @@ test light-pwl-1 {a light pulse after 10 us keeps its exact edges and its exposu
 
 # Return a read whose column tails decay with tau towards levels sig and rst
 proc tail_read {tau sig rst step} {
+    set early [expr {$column::tail_early * $column::clock}]
     set first [expr {$column::tail_first * $column::clock}]
     set second [expr {$column::tail_second * $column::clock}]
     dict create vsig $sig vrst $rst \
+        sig_tail0 [expr {$sig + $step * exp(-$early / $tau)}] \
+        rst_tail0 [expr {$rst - $step * exp(-$early / $tau)}] \
         sig_tail1 [expr {$sig + $step * exp(-$first / $tau)}] \
         sig_tail2 [expr {$sig + $step * exp(-$second / $tau)}] \
         rst_tail1 [expr {$rst - $step * exp(-$first / $tau)}] \
@@ -123,8 +126,15 @@ test line-settling-1 {the longest time constant of the reads is taken, in either
         [format %.4g [dict get $one sig_instant]] [format %.4g [dict get $one rst_instant]]
 } -result {1.25e-07 1.25e-07 5.1120 4 7.19e-07 1.559e-06}
 
+test line-settling-3 {a line that has settled by the later points is read from the earlier ones} -body {
+    # 30 ns from a 0.3 V step is 1.5 uV at 320 ns, under the least tail, and 1.44 mV at 160 ns
+    set fast [tail_read 30e-9 1.5 1.8 0.3]
+    format %.4g [dict get [column::line_settling [list $fast]] tau]
+} -result {3e-08}
+
 test line-settling-2 {reads with no tail to show a time constant fail} -body {
-    set flat [dict create vsig 1.5 vrst 1.8 sig_tail1 1.5 sig_tail2 1.5 rst_tail1 1.8 rst_tail2 1.8]
+    set flat [dict create vsig 1.5 vrst 1.8 sig_tail0 1.5 sig_tail1 1.5 sig_tail2 1.5 \
+        rst_tail0 1.8 rst_tail1 1.8 rst_tail2 1.8]
     catch {column::line_settling [list $flat]} message
     set message
 } -result {column: no read shows a tail of the column line to take its time constant from}
