@@ -143,7 +143,7 @@ The column sink carries 24 uA, so that the pixel follower settles the column lin
 Results
 -------
 
-The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882a6cf, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
+The figures below come from one CI run, `.ci/run` on a fresh clone of commit 0c52cf8 with an empty HOME, in which `signoff run` ended SIGNOFF PASS on signoff/column.toml and on signoff/cds_core.toml. The limits are the specification's. "Extracted core" means the whole column with cds_core from its extracted layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -156,34 +156,34 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882
      - Bench, worst corner
    * - trim_typical (production trim at tt)
      - at most 0.5 %
-     - 0.255 % at code 7
+     - 0.027 % at code 7
      - column with extracted core
      - trim, tt
    * - gain_error (held code, 8 dies a corner)
      - at most 0.5 %
-     - 0.311 %
+     - 0.116 %
      - column with extracted core
-     - gain, ff_3v6_m20c die 6 (tt 0.265, ss_3v0_m20c 0.233, ss_3v0_85c 0.271)
+     - gain, ff_3v6_m20c die 1 (tt 0.068, ss_3v0_m20c 0.044, ss_3v0_85c 0.068)
    * - trim_span_up
      - at least 3 %
-     - 3.97 %
+     - 4.23 %
      - column with extracted core
      - trim_span, ss_3v0_85c
    * - trim_span_down
      - at least 3 %
-     - 4.66 %
+     - 4.45 %
      - column with extracted core
      - trim_span, ss_3v0_m20c
    * - inl
      - at most 0.1 % FS
-     - 0.027 % FS
+     - 0.029 % FS
      - column with extracted core
-     - inl, tt; column swing at least 1.083 V (ss_3v0_85c)
+     - inl, tt; column swing at least 1.085 V (ss_3v0_85c)
    * - settling (0.1 %)
      - at most 500 ns
-     - 314 ns
+     - 321 ns
      - column with extracted core
-     - settle, ss_3v0_85c, bright step +1.00 V (dark step -1.00 V in 227 ns)
+     - settle, ss_3v0_85c, bright step +1.08 V (dark step -0.95 V in 202 ns)
    * - ota_dc_gain
      - at least 60 dB
      - 71.4 dB, extracted 71.4 dB
@@ -191,39 +191,39 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882
      - ota_ac, ss_3v0_85c in both
    * - pm_differential
      - at least 60 deg
-     - 87.9 deg, extracted 86.7 deg
+     - 87.8 deg, extracted 86.4 deg
      - schematic OTA; extracted core
-     - ota_ac, ff_3v6_m20c; extracted ss_3v0_85c
+     - ota_ac, ff_3v6_m20c; extracted ss_3v0_m20c
    * - pm_common_mode
      - at least 45 deg
-     - 59.0 deg, extracted 49.5 deg
+     - 66.5 deg, extracted 65.3 deg
      - schematic OTA; extracted core
-     - ota_ac, ss_3v0_m20c in both
+     - ota_ac, ss_3v0_m20c in both (extracted tt 66.7, ss_3v0_85c 67.7, ff_3v6_m20c 66.7)
    * - read_noise (estimate)
      - at most 400 uV rms
-     - 300.8 uV rms
+     - 255.7 uV rms
      - column with extracted core
      - noise, tt
    * - read_noise_stretch
      - at most 300 uV rms
-     - 300.8 uV rms, missed
+     - 255.7 uV rms
      - column with extracted core
      - noise, tt
    * - power
      - at most 1.0 mW
-     - 0.849 mW
+     - 0.825 mW
      - column with extracted core
      - power, tt
    * - chain_inl_stretch
      - at most 1 % FS
-     - 0.129 % FS
+     - 0.128 % FS
      - column with extracted core
      - chain_inl, ff_3v6_m20c
    * - model_agreement
      - at most 0.1 %
      - 0.012 %
      - model against the column with extracted core
-     - model, ff_3v6_m20c (tt 0.012, ss_3v0_m20c 0.009, ss_3v0_85c 0.009)
+     - model, tt (ss_3v0_m20c 0.009, ss_3v0_85c 0.007, ff_3v6_m20c 0.010)
    * - logic_bench
      - 0 failures
      - 0
@@ -259,6 +259,21 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882
      - 0
      - routed column_ctrl
      - flow
+   * - trim_residual (project row)
+     - at most 0.5 %
+     - 0.140 %
+     - column with extracted core
+     - gain, production trim of every die, ff_3v6_m20c die 1 (tt 0.068, ss_3v0_m20c 0.055, ss_3v0_85c 0.055)
+   * - read_noise_corners (project row)
+     - at most 400 uV rms
+     - 268.0 uV rms
+     - column with extracted core
+     - noise, ss_3v0_85c (ss_3v0_m20c 218.9, ff_3v6_m20c 247.9)
+   * - pm_common_mode_ss_3v6_m20c (project row)
+     - at least 45 deg
+     - 64.6 deg
+     - extracted core
+     - ota_ac of signoff/cds_core.toml, ss at 3.6 V and -20 C
    * - cmfb_tail_margin (project row)
      - at least 0.15 V
      - 0.228 V
@@ -266,12 +281,12 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882
      - cmfb_range, ss_3v0_85c
    * - column_settling (project row)
      - at most 0.4 mV
-     - 0.237 mV
+     - 0.186 mV
      - column with extracted core
-     - gain, ss_3v0_85c die 7, 32 dies (tt 0.045, ss_3v0_m20c 0.111, ff_3v6_m20c 0.037)
+     - gain, ss_3v0_85c die 6, 32 dies (tt 0.042, ss_3v0_m20c 0.084, ff_3v6_m20c 0.078)
    * - column_settling_ff_hot_low_supply (project row)
      - at most 0.4 mV
-     - 0.150 mV
+     - 0.168 mV
      - column with extracted core
      - trim_span, ff at 3.0 V and 85 C
 
@@ -279,7 +294,7 @@ The figures below come from one CI run, `.ci/run` on a fresh clone of commit 882
 Trim
 ----
 
-Cf = Cf0 + code x dC with Cf0 = 0.958 pF (four equal pieces of 12.60 um x 12.57 um a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. Cf0 is sized so that code 7 sits on a gain of 2.000 at 3.3 V and 27 C on the column with the extracted core. On commit 843ff89 the trim bench at tt found code 7 with the gain 0.028 % below 2.000, where the earlier 12.60 um squares gave 0.255 % below. The extraction adds plate-edge and wiring capacitance, so in the CI run of commit 882a6cf, with those squares, the model bench read Cf0 = 0.962 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.58 %.
+Cf = Cf0 + code x dC with Cf0 = 0.958 pF (four equal pieces of 12.60 um x 12.57 um a side) and dC = 5.6 fF drawn, each unit a separate cap_cmim instance. Code 0 gives the highest gain. Cf0 is sized so that code 7 sits on a gain of 2.000 at 3.3 V and 27 C on the column with the extracted core. On commit 843ff89 the trim bench at tt found code 7 with the gain 0.028 % below 2.000, where the earlier 12.60 um squares gave 0.255 % below. The extraction adds plate-edge and wiring capacitance, so in the CI run of commit 0c52cf8 the model bench read Cf0 = 0.960 pF and the units of codes 1, 2, 4 and 8 as 5.82, 12.04, 23.37 and 46.85 fF at tt, and one code moves the gain by about 0.57 %. In that run the production trim found code 7 on every die of the gain bench at every corner.
 
 The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 C, in one run of the whole column. It starts with a primer read, then reads the first code that the search asks for, a dark read and a bright read. Each later code is loaded through code_load on the clock edge that starts a spacer read, which no figure uses, and is then read dark and bright. On an ss die the first read after a code load lies about 0.2 mV off at the output, and a dark read right after a bright one carries the column's lag; without the spacer the gain read about 0.02 % low, and with it the same code read the same gain twice in a row and within 0.002 % of a run of its own. The benches simulate these reads with a 2 ns time step, which moved the gain by at most 0.006 % against 1 ns on three dies and conditions; the inl, settle, power and chain_inl benches keep 1 ns, because 2 ns halved the lag that inl reads. Each read takes the column line where it has settled (two clocks after shs opens for the signal level, four clocks after shr opens for the reset level, just before the next event that moves it) and Vod 500 ns after amp rises, and the gain comes from the dark and the bright read of the code. The search makes four MSB-first decisions on G > 2.000, then picks c + 1 over c when G(c) + G(c + 1) > 4.000, so the residual is at most half a step. trim_range is raised when 2.000 lies outside G(15) to G(0). Load the found code through code_load, as fuses would. The same procedure runs against the model when its target is the model (`target model` and a parameter file in its context).
 
@@ -294,16 +309,16 @@ Linearity and dynamic range
 
 .. image:: vod_vs_column.png
 
-The inl bench reads six levels in a shuffled order after the primer, at code 8, and fits the line through the end points. In the CI run its largest INL was 0.027 % of full scale (tt), over a column swing of at least 1.083 V at every corner. The plot is made by `tclsh tcl/datasheet_plots.tcl` from that run.
+The inl bench reads six levels in a shuffled order after the primer, at code 8, and fits the line through the end points. In the CI run its largest INL was 0.029 % of full scale (tt), over a column swing of at least 1.085 V at every corner. The plot is made by `tclsh tcl/datasheet_plots.tcl` from that run.
 
-The input full scale is 1.0 V of column swing (2 V at the output) and the read noise estimate is 300.8 uV rms at tt, so the dynamic range is 70.4 dB. `make records` runs 256-level ramps on the model at each corner, at the trimmed code, over a column swing of 1.0 V. Their INL is below 0.0001 % of full scale, because the model's OTA gain does not depend on the output level. The model's ramps therefore show the settling and the output range only, and the transistor figure above is the column's INL.
+The input full scale is 1.0 V of column swing (2 V at the output) and the read noise estimate is 255.7 uV rms at tt in the CI run, so the dynamic range is 71.9 dB. `make records` runs 256-level ramps on the model at each corner, at the trimmed code, over a column swing of 1.0 V. Their INL is below 0.0001 % of full scale, because the model's OTA gain does not depend on the output level. The model's ramps therefore show the settling and the output range only, and the transistor figure above is the column's INL.
 
 Settling
 --------
 
 .. image:: settle_step.png
 
-After the primer, the settle bench steps Vod from the shorted outputs at the start of amp to about -Vpre on a dark read and to the top of the range on the brightest read, and measures each from the start of amp to 0.1 % of its step. In the CI run the slower of the two settled in 314 ns (ss_3v0_85c, bright step of +1.00 V; the dark step of -1.00 V took 227 ns there). The plot shows the bright read at each corner.
+After the primer, the settle bench steps Vod from the shorted outputs at the start of amp to about -Vpre on a dark read and to the top of the range on the brightest read, and measures each from the start of amp to 0.1 % of its step. In the CI run the slower of the two settled in 321 ns (ss_3v0_85c, bright step of +1.08 V; the dark step of -0.95 V took 202 ns there). The plot shows the bright read at each corner.
 
 Read noise
 ----------
@@ -314,7 +329,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The drawn core is flat in the extracted netlist, so its devices keep no names. The bench names every device outside the core and gives the core's share of each state as what is left of that state's total. In the signal sample state the az switches hold the summing node on the buffer, and the core's share is the noise of its bias generator that reaches the column sink through vbn_col and vbnc_col (with the 100 Mohm source of the reference current).
 
-.. list-table:: Read noise terms in uV rms at the column line (noise bench on commit b4c00fa, extracted core, `signoff sim signoff/column.toml noise` at each corner)
+.. list-table:: Read noise terms in uV rms at the column line (noise bench in the CI run of commit 0c52cf8, extracted core)
    :header-rows: 1
 
    * - Term
@@ -337,77 +352,77 @@ The drawn core is flat in the extracted netlist, so its devices keep no names. T
      - 44.1
    * - noise_ktc_cf_uv
      - az switches on Cf as az opens
-     - 19.4
+     - 19.5
      - 18.4
-     - 21.3
-     - 18.2
+     - 21.4
+     - 18.3
    * - noise_pixel_follower_uv
      - pixel follower, row select, pixel reset and the array's capacitor, both samples
-     - 59.3
+     - 59.2
      - 51.4
-     - 65.0
-     - 57.1
+     - 64.2
+     - 57.0
    * - noise_sink_devices_uv
      - column sink transistors, both samples
-     - 69.5
-     - 57.9
-     - 70.6
-     - 68.3
+     - 68.7
+     - 57.1
+     - 69.8
+     - 67.6
    * - noise_sink_bias_uv
-     - bias generator through vbn_col and vbnc_col, both samples
-     - 217.0
-     - 184.8
-     - 224.4
-     - 209.7
+     - bias generator through the filtered vbn_col and vbnc_col, with the filter, both samples
+     - 147.1
+     - 115.3
+     - 148.2
+     - 147.4
    * - noise_ref_buffer_uv
-     - reference buffer, clear-kick compensation and held vlo, both samples and Cf
-     - 32.7
-     - 30.2
-     - 34.2
-     - 31.1
+     - reference buffer and held vlo, both samples and Cf
+     - 34.3
+     - 31.8
+     - 36.0
+     - 32.3
    * - noise_vref_uv
      - vref taps, both samples and Cf
-     - 31.8
-     - 27.9
+     - 31.7
+     - 27.8
      - 32.3
-     - 31.3
+     - 31.2
    * - noise_switches_other_uv
      - every other switch and plate outside the core, both samples and Cf
-     - 2.2
-     - 2.2
      - 2.4
-     - 2.1
+     - 2.4
+     - 2.6
+     - 2.3
    * - noise_core_cf_uv
      - OTA, CMFB, bias and pre switches of the core as az opens
-     - 26.9
-     - 22.8
-     - 28.2
-     - 25.8
+     - 27.0
+     - 22.9
+     - 28.3
+     - 25.9
    * - noise_ota_amp_uv
      - OTA, CMFB, bias and Cf switches of the core in amp
-     - 167.5
-     - 151.4
-     - 181.1
-     - 158.2
+     - 165.9
+     - 149.9
+     - 179.3
+     - 156.6
    * - noise_amp_network_uv
      - amp switch, Cs plates and ADC load in amp
-     - 24.3
-     - 21.1
-     - 25.3
-     - 23.0
+     - 23.6
+     - 20.6
+     - 24.7
+     - 22.2
    * - read_noise_uv
      - total
-     - 302.4
-     - 263.1
-     - 317.8
-     - 290.3
+     - 255.7
+     - 218.9
+     - 268.0
+     - 247.9
 
-The sampling switches themselves give 43.0 uV for both samples in .noise at tt, which the kT/Cs terms stand for. The photodiode's shot noise (42.0 uV at tt) is signal noise and is left out. The sink bias is the largest term, and the estimate misses the 300 uV stretch figure at tt. A filter of a kit rhigh and cap_cmim on vbn_col, outside the drawn core, brought the estimate to 215 to 225 uV, but every filter tried made the lag of the inl bench grow, to between 0.02 and 0.6 % of full scale at tt against 0.003 % without it, because the sink's gate charge kicks the high-impedance filter node in every read and most in the first read after reset. The bias therefore stays unfiltered. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against 64.4 uV from the bench for both samples (`make records`).
+The sampling switches themselves give 44.0 uV for both samples in .noise at tt, which the kT/Cs terms stand for. The photodiode's shot noise (42.3 uV at tt) is signal noise and is left out. The largest terms are the OTA in amp and the sink bias. The stage filters the sink bias with 30 kohm of rhigh and 5 pF of cap_cmim between the core's vbn_col pin and the sink, which takes the sink bias term from 217 to 147 uV at tt and the estimate from 302.8 to 255.7 uV, within the 300 uV stretch figure. Larger resistors filtered more but carried the kick of the sink's gate charge into the next read (doc/failures: the sink bias filter and the inl lag), and an overloaded read let the column line fall to 0 V and kick the filtered gate, so col_sink clamps the line near 0.3 V in an overload (doc/failures: overload and the filtered sink bias). The kit's rhigh makes noise in .noise: a 1.30 Mohm rhigh gave 4kTR at 1 Hz at tt. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against 64.4 uV from the bench for both samples (`make records` before these changes).
 
 Offset and gain spread
 ----------------------
 
-The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf) times the OTA input offset. It is the same in every read of a die and leaves the gain alone. In the CI run the dark-level Vod + Vpre of the 32 mismatch dies of the gain bench (8 a corner) had a sigma of 11.0 to 11.7 mV at each corner and ranged from -18.9 to +16.4 mV in all. Remove it with a dark read of each column (optical-black rows) after the ADC, and give the ADC the output range plus about +/-60 mV.
+The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf) times the OTA input offset. It is the same in every read of a die and leaves the gain alone. In the CI run of commit 0c52cf8 the dark-level Vod + Vpre of the 32 mismatch dies of the gain bench (8 a corner) had a sigma of 13.4 to 13.8 mV at each corner and ranged from -16.5 to +30.0 mV in all. The stage's new devices changed the instance order, so these are other draws than those of the last landed run (sigma 11.0 to 11.7 mV); with 8 dies a corner the sigma itself is known only to about a quarter. Remove it with a dark read of each column (optical-black rows) after the ADC, and give the ADC the output range plus about +/-60 mV.
 
 .. image:: mc_gain.png
 
@@ -457,24 +472,24 @@ The power bench averages both supplies over a lit read that follows the primer a
 .. list-table::
    :header-rows: 1
 
-   * - Block (power bench, CI run, tt)
+   * - Block (power bench, CI run of commit 0c52cf8, tt)
      - Power
    * - pixel and column sink
      - 78.6 uW
    * - vref divider
-     - 46.5 uW
+     - 46.6 uW
    * - ref_buffer
      - 112.5 uW
    * - cds_core (ota, cmfb, bias_gen with iref) and the drivers' vdd
-     - 611.2 uW
+     - 586.7 uW
    * - level shifters on vddd
      - 0.1 uW
    * - column, the power row's figure
-     - 0.849 mW
+     - 0.825 mW
 
-The specification states the power at tt. At the other corners the same bench gave 0.687 mW (ss_3v0_m20c), 0.713 mW (ss_3v0_85c) and 0.973 mW (ff_3v6_m20c, the worst, with vdd at 3.6 V), in `make characterise` on commit d4bef81.
+The specification states the power at tt. At the other corners the same bench gave 0.687 mW (ss_3v0_m20c), 0.713 mW (ss_3v0_85c) and 0.973 mW (ff_3v6_m20c, the worst, with vdd at 3.6 V), in `make characterise` on commit d4bef81. The clear-kick compensation's driver is gone, which saved about 25 uW at tt against the last landed run.
 
-The power row's figure leaves out column_ctrl's own logic power, because in the benches column_ctrl runs as compiled RTL under cosimulation and draws no current. The OpenROAD flow gives 73.9 uW for column_ctrl at 1.2 V and 25 MHz (typical Liberty, inputs switching once in ten clocks), so a column with its own column_ctrl takes 0.923 mW, still under the specification's 1.0 mW. A sequencer shared by the columns of an array divides that part by their number.
+The power row's figure leaves out column_ctrl's own logic power, because in the benches column_ctrl runs as compiled RTL under cosimulation and draws no current. The OpenROAD flow gives 73.9 uW for column_ctrl at 1.2 V and 25 MHz (typical Liberty, inputs switching once in ten clocks), so a column with its own column_ctrl takes 0.898 mW, still under the specification's 1.0 mW. A sequencer shared by the columns of an array divides that part by their number.
 
 Integration
 -----------
@@ -486,7 +501,29 @@ Output range
 
 The outputs settle around the output common mode that the CMFB takes from vocm (vdd / 2). The inl bench prints, at every corner, the range of Vod, of each output and of the output common mode over its six levels, from a dark read to a column swing of at least 1.0 V. Give the ADC this range plus the column offset spread (about +/-60 mV, see Offset and gain spread).
 
-OUTPUT_RANGE_TABLE
+.. list-table:: Output range over the inl bench's levels (CI run of commit 0c52cf8)
+   :header-rows: 1
+
+   * - Corner
+     - Vod
+     - outp and outn
+     - Output common mode
+   * - tt
+     - -0.998 to +1.327 V
+     - 1.000 to 2.327 V
+     - 1.663 to 1.668 V
+   * - ss_3v0_m20c
+     - -0.908 to +1.359 V
+     - 0.824 to 2.183 V
+     - 1.503 to 1.509 V
+   * - ss_3v0_85c
+     - -0.904 to +1.253 V
+     - 0.877 to 2.130 V
+     - 1.504 to 1.510 V
+   * - ff_3v6_m20c
+     - -1.091 to +1.389 V
+     - 1.129 to 2.517 V
+     - 1.823 to 1.826 V
 
 Reference current
 ~~~~~~~~~~~~~~~~~
@@ -777,6 +814,6 @@ The OTA offset is not stored, so every column carries a fixed offset (sigma abou
 
 The model's OTA gain does not depend on the output level, so its ramps carry no static nonlinearity, and its offset holds only the core's input offset. Use the transistor benches for INL and for the offset spread of a whole column.
 
-The dark read after the brightest read of inl lies LAG_CI of full scale from a dark read after a dark one in the CI run, and make characterise gave 0.054 % after a full-scale read and 0.072 % after an overloaded one at ss_3v0_85c. No row of the specification judges this lag.
+The dark read after the brightest read of inl lies 0.003 % (tt, ss_3v0_m20c) to 0.052 % (ff_3v6_m20c) of full scale from a dark read after a dark one in the CI run of commit 0c52cf8 (0.034 % at ss_3v0_85c), and make characterise gave 0.054 % after a full-scale read and 0.072 % after an overloaded one at ss_3v0_85c. No row of the specification judges this lag.
 
 The design is signed off on the four corners of the specification's check and on two crossings that project rows hold (fast process at 3.0 V and 85 C for the column settling, slow process at 3.6 V and -20 C for the extracted core's common-mode loop). The other crossings were run once outside CI, as doc/crossings.rst records. column_ctrl's own power is not in the power row's figure.

@@ -176,22 +176,22 @@ The column with its drawn core was then read by one reviewer, with the extracted
      - Held gain at a fixed code. Code 7 read -0.251 % at tt and moved only about 0.08 % over the corners, so trim_typical (0.255 %) and gain_error (0.311 %) were where the code landed, half a step from 2.000.
      - serious
      - The four Cf0 pieces a side are 12.60 um x 12.57 um (2.28 fF less a side), so code 7 sits on 2.000 at 3.3 V and 27 C on the column with the extracted core.
-     - trim and gain at every corner, and the project row trim_residual (the production trim of every die of the gain bench). CI: TRIM_CI. make curves before the clear-level change: code 7 at -0.028 % (tt) to -0.081 % (ff_3v6_m20c). The held code at the crossings is in doc/crossings.rst.
+     - trim and gain at every corner, and the project row trim_residual (the production trim of every die of the gain bench). CI of commit 0c52cf8: trim_typical 0.027 % at code 7, every one of the 32 dies held at code 7, gain_error at most 0.116 % (ff_3v6_m20c; 0.068 % at tt), trim_residual at most 0.140 %. make curves before the clear-level change: code 7 at -0.028 % (tt) to -0.081 % (ff_3v6_m20c). The held code at the crossings is in doc/crossings.rst.
    * - 24
      - Read noise. 217 of the 302 uV at tt was the bias generator's noise reaching the column sink through vbn_col, which the bench had lumped with the rest.
      - serious
      - 30 kohm of rhigh and 5 pF of cap_cmim in the stage filter vbn_col, and an overload clamp in col_sink keeps the filtered gate from being kicked (doc/failures: sink bias filter, overload kick). The noise bench names every term by block, and runs at every corner through the project row read_noise_corners.
-     - noise at every corner, and the power-up step of make characterise (first read after the primer 0.011 % FS from the fourth). CI: NOISE_CI.
+     - noise at every corner, and the power-up step of make characterise (first read after the primer 0.011 % FS from the fourth). CI: 255.7 uV at tt with the sink bias term at 147.1 uV (218.9 to 268.0 uV at the four corners); the inl lag at most 0.052 % FS (ff_3v6_m20c). make characterise on commit d4bef81: a dark read after an overloaded read lies 0.002 % FS off at tt and 0.072 % FS at ss_3v0_85c.
    * - 25
      - Common-mode loop of the extracted core: 49.5 deg at ss_3v0_m20c and 48.7 deg at ss, 3.6 V and -20 C, from the unbypassed level-shift nodes.
      - serious
      - A 202 fF cap_cmim across each CMFB level shifter, and the lsr spine moved away from lsn (8.48 fF to 0.24 fF). The project row pm_common_mode_ss_3v6_m20c holds the crossing on the extracted core.
-     - ota_ac of signoff/cds_core.toml at every corner and at the crossing. CI: PMCM_CI.
+     - ota_ac of signoff/cds_core.toml at every corner and at the crossing. CI: 65.3 deg (ss_3v0_m20c) to 67.7 deg at the corners and 64.6 deg at the crossing, on the extracted core; 66.5 deg on the schematic.
    * - 26
      - Column settling. The bright read's reset level still rose 0.5 mV after the instant that the benches called settled at ss_3v0_85c, so the true sampled-settled difference was about 0.52 mV against the 0.24 mV printed.
      - moderate
      - clr takes the Cs column plates to vsample, which draws no net charge from the reference, so the clear-kick compensation and its driver are gone. The light of the next read starts at clock 39 and the settled reset level is taken before it, 17 clocks after shr closed. The benches read the line's time constant from its tails and fail below five time constants.
-     - The project row column_settling (gain bench, every die and corner), which prints line_tau_ns and settled_taus. CI: SETTLE_CI.
+     - The project row column_settling (gain bench, every die and corner), which prints line_tau_ns and settled_taus. CI: at most 0.186 mV (ss_3v0_85c), with the line's time constant at 68 to 84 ns and the settled levels 7.6 to 12.6 time constants after their switches; 0.168 mV at the crossing of ff, 3.0 V and 85 C.
    * - 27
      - Photodiode above vdd after reset (12.9 mV at tt), drooping about 1 mV/us, so the dark level grows with integration time and temperature.
      - moderate

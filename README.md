@@ -6,20 +6,20 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 
 | Row | Limit | Result | Circuit | Bench, worst corner |
 |---|---|---|---|---|
-| trim_typical (production trim at tt) | at most 0.5 % | 0.255 % at code 7 | column with extracted core | trim, tt |
-| gain_error (held code, 8 dies a corner) | at most 0.5 % | 0.311 % | column with extracted core | gain, ff_3v6_m20c die 6 (tt 0.265, ss_3v0_m20c 0.233, ss_3v0_85c 0.271) |
-| trim_span_up | at least 3 % | 3.97 % | column with extracted core | trim_span, ss_3v0_85c |
-| trim_span_down | at least 3 % | 4.66 % | column with extracted core | trim_span, ss_3v0_m20c |
-| inl | at most 0.1 % FS | 0.027 % FS | column with extracted core | inl, tt; column swing at least 1.083 V (ss_3v0_85c) |
-| settling (0.1 %) | at most 500 ns | 314 ns | column with extracted core | settle, ss_3v0_85c, bright step +1.00 V (dark step -1.00 V in 227 ns) |
+| trim_typical (production trim at tt) | at most 0.5 % | 0.027 % at code 7 | column with extracted core | trim, tt |
+| gain_error (held code, 8 dies a corner) | at most 0.5 % | 0.116 % | column with extracted core | gain, ff_3v6_m20c die 1 (tt 0.068, ss_3v0_m20c 0.044, ss_3v0_85c 0.068) |
+| trim_span_up | at least 3 % | 4.23 % | column with extracted core | trim_span, ss_3v0_85c |
+| trim_span_down | at least 3 % | 4.45 % | column with extracted core | trim_span, ss_3v0_m20c |
+| inl | at most 0.1 % FS | 0.029 % FS | column with extracted core | inl, tt; column swing at least 1.085 V (ss_3v0_85c) |
+| settling (0.1 %) | at most 500 ns | 321 ns | column with extracted core | settle, ss_3v0_85c, bright step +1.08 V (dark step -0.95 V in 202 ns) |
 | ota_dc_gain | at least 60 dB | 71.4 dB, extracted 71.4 dB | schematic OTA; extracted core | ota_ac, ss_3v0_85c in both |
-| pm_differential | at least 60 deg | 87.9 deg, extracted 86.7 deg | schematic OTA; extracted core | ota_ac, ff_3v6_m20c; extracted ss_3v0_85c |
-| pm_common_mode | at least 45 deg | 59.0 deg, extracted 49.5 deg | schematic OTA; extracted core | ota_ac, ss_3v0_m20c in both |
-| read_noise (estimate) | at most 400 uV rms | 300.8 uV rms | column with extracted core | noise, tt |
-| read_noise_stretch | at most 300 uV rms | 300.8 uV rms, missed | column with extracted core | noise, tt |
-| power | at most 1.0 mW | 0.849 mW | column with extracted core | power, tt |
-| chain_inl_stretch | at most 1 % FS | 0.129 % FS | column with extracted core | chain_inl, ff_3v6_m20c |
-| model_agreement | at most 0.1 % | 0.012 % | model against the column with extracted core | model, ff_3v6_m20c (tt 0.012, ss_3v0_m20c 0.009, ss_3v0_85c 0.009) |
+| pm_differential | at least 60 deg | 87.8 deg, extracted 86.4 deg | schematic OTA; extracted core | ota_ac, ff_3v6_m20c; extracted ss_3v0_m20c |
+| pm_common_mode | at least 45 deg | 66.5 deg, extracted 65.3 deg | schematic OTA; extracted core | ota_ac, ss_3v0_m20c in both (extracted tt 66.7, ss_3v0_85c 67.7, ff_3v6_m20c 66.7) |
+| read_noise (estimate) | at most 400 uV rms | 255.7 uV rms | column with extracted core | noise, tt |
+| read_noise_stretch | at most 300 uV rms | 255.7 uV rms | column with extracted core | noise, tt |
+| power | at most 1.0 mW | 0.825 mW | column with extracted core | power, tt |
+| chain_inl_stretch | at most 1 % FS | 0.128 % FS | column with extracted core | chain_inl, ff_3v6_m20c |
+| model_agreement | at most 0.1 % | 0.012 % | model against the column with extracted core | model, tt (ss_3v0_m20c 0.009, ss_3v0_85c 0.007, ff_3v6_m20c 0.010) |
 | logic_bench | 0 failures | 0 | column_ctrl RTL with the model, Verilator | logic |
 | logic_reset | 0 unknown outputs | 0 | column_ctrl RTL, Icarus | logic |
 | setup_slack_slow | at least 0 ns | 30.08 ns | routed column_ctrl | flow, slow Liberty, 5 % derate |
@@ -27,13 +27,16 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 | setup_slack_fast | at least 0 ns | 31.21 ns | routed column_ctrl | flow, fast Liberty, 5 % derate |
 | hold_slack_fast | at least 0 ns | 0.117 ns | routed column_ctrl | flow, fast Liberty, 5 % derate |
 | route_violations | 0 | 0 | routed column_ctrl | flow |
+| trim_residual (project row) | at most 0.5 % | 0.140 % | column with extracted core | gain, production trim of every die, ff_3v6_m20c die 1 (tt 0.068, ss_3v0_m20c 0.055, ss_3v0_85c 0.055) |
+| read_noise_corners (project row) | at most 400 uV rms | 268.0 uV rms | column with extracted core | noise, ss_3v0_85c (ss_3v0_m20c 218.9, ff_3v6_m20c 247.9) |
+| pm_common_mode_ss_3v6_m20c (project row) | at least 45 deg | 64.6 deg | extracted core | ota_ac of signoff/cds_core.toml, ss at 3.6 V and -20 C |
 | cmfb_tail_margin (project row) | at least 0.15 V | 0.228 V | schematic CMFB | cmfb_range, ss_3v0_85c |
-| column_settling (project row) | at most 0.4 mV | 0.237 mV | column with extracted core | gain, ss_3v0_85c die 7, 32 dies (tt 0.045, ss_3v0_m20c 0.111, ff_3v6_m20c 0.037) |
-| column_settling_ff_hot_low_supply (project row) | at most 0.4 mV | 0.150 mV | column with extracted core | trim_span, ff at 3.0 V and 85 C |
+| column_settling (project row) | at most 0.4 mV | 0.186 mV | column with extracted core | gain, ss_3v0_85c die 6, 32 dies (tt 0.042, ss_3v0_m20c 0.084, ff_3v6_m20c 0.078) |
+| column_settling_ff_hot_low_supply (project row) | at most 0.4 mV | 0.168 mV | column with extracted core | trim_span, ff at 3.0 V and 85 C |
 
-The figures come from one CI run, `.ci/run` on a fresh clone of commit 882a6cf with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS. signoff/pending holds one row of the project's own, which records the missed stretch figure and gates nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The stretch row read_noise_stretch is missed by 0.8 uV and gates nothing.
+The figures come from one CI run, `.ci/run` on a fresh clone of commit 0c52cf8 with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS, with 24 of 24 rows met in signoff/column.toml and 5 of 5 in signoff/cds_core.toml, and signoff/pending lists nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer, the sink bias filter and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The column settling is judged at five or more time constants of the column line after the switch that loaded it (71 to 84 ns, 7.6 to 12.3 time constants in that run).
 
-In the same run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc). With the trim unit fault applied to a copy, `signoff sim signoff/column.toml model --corner tt` printed dc8_ff = 1.99 fF against 46.85 fF, and both the model and the transistors trimmed to code 15 with trim_range raised.
+In the same run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc).
 
 ## Design
 
@@ -49,7 +52,7 @@ In the same run the kit's DRC found no error on the core and LVS matched, and ev
  clk, rst_n, start, code_load, code_in -> column_ctrl (1.2 V) -> phase_driver (LevelUp) -> switches, code
 ```
 
-The datasheet (doc/datasheet.rst) gives the read timing, the trim procedure, the offset and gain spread, the power by block, the model and the layout, with the plots. doc/ota_sizing.rst gives the potential distribution sizing of the OTA, doc/design_review.rst the faults found in the plan and in the built column with their fixes and runs, doc/crossings.rst the runs at the crossings of the supply and temperature ranges, and doc/failures/ one note for each design failure with its cause and fix.
+The datasheet (doc/datasheet.rst) gives the read timing, the trim procedure, the offset and gain spread, the power by block, what an integrator needs (output range, reference current, power-up, clock and start, supply step, lag, dark level, area), the model and the layout, with the plots. doc/ota_sizing.rst gives the potential distribution sizing of the OTA, doc/design_review.rst the faults found in the plan and in the built column with their fixes and runs, doc/crossings.rst the runs at the crossings of the supply and temperature ranges, and doc/failures/ one note for each design failure with its cause and fix.
 
 ![The drawn core](doc/cds_core_layout.png)
 
@@ -65,6 +68,8 @@ make demo      # trims the column at tt on the extracted core and reads it at th
 make curves    # the gain at every trim code at each corner on the extracted core (doc/gain_vs_code.png)
 make records   # the model's 256-level ramps, kT/C check, core offset and 1024-column Monte Carlo of trim
 make flow      # column_ctrl through the stock OpenROAD flow, with its slack and power
+make characterise  # the datasheet's runs: dark level against integration time, iref at +/-10 %, power-up,
+               # a supply step, lag after full scale and overload, power at the corners
 ```
 
 `.ci/run` runs `./setup.sh` and then `make check`. `make layout` draws the core into build/gds/cds_core.gds, `make rules` measures LU.b and the wide-line spacing on it, and `make layout-picture` writes doc/cds_core_layout.png. `make pdm` re-sizes the OTA by the potential distribution method and rewrites pdm/ota_sizes.spice. `tclsh tcl/datasheet_plots.tcl build/signoff/column/spec` writes the datasheet's INL, settling and noise plots from a signoff run of signoff/column.toml.
@@ -73,29 +78,43 @@ make flow      # column_ctrl through the stock OpenROAD flow, with its slack and
 
 ## CPU time
 
-The CI run above took 19 min 28 s of wall time and 123 min of CPU on 8 cores, within the 30 minutes that CI aims at. The table gives the minutes that each bench's runs took in that run, eight runs at a time, so each run took longer than it would alone. The build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took about 1 min together, before signoff/column.toml started.
+The CI run above took 20 min 12 s of wall time and 130 min of CPU on 8 cores, on an otherwise idle machine, within the 30 minutes that CI aims at and the 200 CPU minutes that a 2-core machine allows within its 120 minutes. The table gives the minutes that each bench's runs took in that run, from the times of each run's files, eight runs at a time, so each run took longer than it would alone. The set-up, the build, the sizing check, the Tcl tests, the layout, the rule scripts and signoff/cds_core.toml took about 1 min together, before signoff/column.toml started, whose rows took 17 min and whose faults 2 min.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| gain | 32 | 73.3 |
-| model | 4 | 13.7 |
-| inl | 4 | 7.0 |
-| chain_inl | 4 | 6.2 |
-| settle | 4 | 5.6 |
-| trim_span (with the crossing row) | 5 | 5.0 |
+| gain | 32 | 79.4 |
+| model | 4 | 14.1 |
+| inl | 4 | 6.9 |
+| chain_inl | 4 | 6.4 |
+| settle | 4 | 5.4 |
+| trim_span (with the crossing row) | 5 | 5.2 |
 | trim | 1 | 2.0 |
 | power | 1 | 1.9 |
-| flow | 1 | 1.3 |
-| ota_ac, cmfb_range, noise, logic | 10 | 0.9 |
-| faults of signoff/column.toml (wall) | 3 | 2.1 |
+| flow | 1 | 1.5 |
+| ota_ac, cmfb_range, noise, logic | 13 | 1.3 |
 
-The gain bench is most of it. Each of its 32 dies is trimmed at 3.3 V and 27 C in one session of reads (a primer, then a spacer, a dark and a bright read for each code that the search asks for, the code loaded through code_load) and, away from 3.3 V and 27 C, read again at the held code in a run of its own. The CI run before these changes, with one run of a primer, a dark and a bright read for every code, took 39 min 5 s and 247 min of CPU, with 153 minutes in the gain bench. Three changes brought it here, each tried on whole-column decks of one die before it went in:
+The last landed CI run took 19 min 28 s and 123 min of CPU. A whole-column read costs about what it did: in this run the inl bench took 99 to 115 s for its 8 reads at the four corners, eight runs at a time, and before these changes one inl run at tt took 103 s beside other work. The gain bench took 6 minutes more than in the last landed run. The noise bench runs at every corner through the project row read_noise_corners, which adds about 20 s.
 
-- One session a die for the trim (tcl/column.tcl, column::session_pair): the op point, the start-up and the primer are paid once. The spacer read stays, because the first read after a code load lay about 0.2 mV off at the output and a dark read after a bright one carries the lag; without it the gain read about 0.02 % low.
-- A 2 ns time step for the gain reads, against 1 ns: the gain moved by 0.0005 to 0.006 % and the sampled less settled column difference by under 4 uV on three dies and conditions, and a run took about a fifth less time. inl, settle, power and chain_inl keep 1 ns, because 2 ns halved the lag that inl reads (0.0147 against 0.0282 % FS at ss_3v0_85c on one die; 0.5 ns gave 0.0288).
-- The KLU solver in every whole-column deck, which gave the same gain to seven digits and the same column levels to 1 uV as Sparse.
+The gain bench is most of it. Each of its 32 dies is trimmed at 3.3 V and 27 C in one session of reads (a primer, then a spacer, a dark and a bright read for each code that the search asks for, the code loaded through code_load) and, away from 3.3 V and 27 C, read again at the held code in a run of its own. The reads use a 2 ns time step (inl, settle, power and chain_inl keep 1 ns, because 2 ns halved the lag that inl reads) and the KLU solver, which gave the same gain to seven digits and the same column levels to 1 uV as Sparse.
 
-An earlier trial of longer steps judged them by the sampled reset level, which moved by 1.8 mV at 2 ns and 6.6 mV at 4 ns. Every column level moves alike with the step, through the pixel's reset kick (1.7 mV at 2 ns and 3.2 mV at 4 ns on the die tried here), and no figure reads a column level alone. Runs at longer steps with the code bits of that time held code 0 in place of their code, because a bit that stood from the operating point reached the logic only at some time steps (doc/failures/code_bits_at_operating_point.rst); the code bits now rise during reset.
+Each make target took this long on 8 cores, on a fresh clone with an empty HOME:
+
+| Target | Wall | CPU |
+|---|---|---|
+| `./setup.sh` (packages already there) | 0.1 s | 0.1 s |
+| `make all` | 9 s | 9 s |
+| `make layout` | 3 s | 3 s |
+| `make rules` | 1.2 s | 1.2 s |
+| `make test` | 20 s | 15 s |
+| `make pdm` | 6 s | 6 s |
+| `make demo` | DEMO_TIME | DEMO_CPU |
+| `make records` | RECORDS_TIME | RECORDS_CPU |
+| `make curves` (CURVES_JOBS=4) | CURVES_TIME | CURVES_CPU |
+| `make characterise` | 18 min 51 s | 30 min |
+| `make flow` | 1 min 24 s | 1 min 23 s |
+| `make check` (`.ci/run`) | 20 min 12 s | 130 min |
+
+The short targets, flow and an earlier records run were timed while other work shared the machine. make characterise ran beside other simulations, and the demo, records and curves rows come from runs on commit 0c52cf8 made at the same time as each other, after the CI run.
 
 ## Project
 
