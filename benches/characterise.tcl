@@ -3,6 +3,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl production.tcl]
 source [file join $root tcl corners.tcl]
+source [file join $root tcl steps.tcl]
 
 cd $root
 set out [file join $root build characterise]
@@ -23,20 +24,10 @@ set supply_step 0.02
 set light_full_scale 2.7
 set light_overload [expr {2.0 * $light_full_scale}]
 
-# Report a step's progress
-proc say {text} {
-    puts $text
-    flush stdout
-}
-
-# Write name = value lines
-proc write_figures {file figures} {
-    set channel [open $file w]
-    dict for {name value} $figures {
-        puts $channel "$name = $value"
-        say "characterise: $name = $value"
-    }
-    close $channel
+# Write a step's figures and show them
+proc write_step {file figures} {
+    write_figures $file $figures
+    dict for {name value} $figures { say "characterise: $name = $value" }
 }
 
 # Set up a step's folder and the corner's netlists, and return the bench context
@@ -118,7 +109,7 @@ proc step_dark {corner} {
         dict set figures dark_vod_${name}_mv [format %.3f $vod]
     }
     set column::pause_after -1
-    write_figures [file join $::out dark_$corner.txt] $figures
+    write_step [file join $::out dark_$corner.txt] $figures
 }
 
 # Gain, settling, power and the pin voltage at tt with the reference current scaled, 10 %
@@ -134,7 +125,7 @@ proc step_iref {scale} {
     reads_of $context pin {*}$options -levels {0} -save {v(iref)} \
         -extra {".option reltol=1e-3 xtrtol=7"} -post [list "meas tran iref_pin_v find v(iref) at=$at"]
     set pin [measure::read_log [file join [dict get $context dir] pin.log] {iref_pin_v}]
-    write_figures [file join $::out iref_$scale.txt] [dict create iref_ua [expr {10.0 * $scale}] \
+    write_step [file join $::out iref_$scale.txt] [dict create iref_ua [expr {10.0 * $scale}] \
         iref_pin_v [format %.4f [dict get $pin iref_pin_v]] gain_code8 [dict get $settle gain_code8] \
         settle_ns [dict get $settle time_ns] power_mw [dict get $power power_mw]]
 }
@@ -155,7 +146,7 @@ proc step_supply {} {
         dict set figures vod_change_${name}_mv [format %.3f [expr {1e3 * $change}]]
         dict set figures vod_per_supply_${name} [format %.3f [expr {$change / $supply_step}]]
     }
-    write_figures [file join $::out supply.txt] $figures
+    write_step [file join $::out supply.txt] $figures
 }
 
 # Lag of a dark read after a full-scale read and after an overloaded one, against a dark
@@ -175,7 +166,7 @@ proc step_lag {corner} {
         dict set figures lag_after_${name}_pct_fs [format %.4f \
             [measure::lag_pct_fs [dict get [lindex $reads $index] vod] $reference]]
     }
-    write_figures [file join $::out lag_$corner.txt] $figures
+    write_step [file join $::out lag_$corner.txt] $figures
 }
 
 # Power at the corners other than tt, from the sign-off bench, which the sign-off run
@@ -196,7 +187,7 @@ proc step_power {} {
             {power_mw analog_mw level_shift_mw}]
         dict for {name value} $values { dict set figures ${name}_$corner $value }
     }
-    write_figures [file join $out power.txt] $figures
+    write_step [file join $out power.txt] $figures
 }
 
 # Power-up: vdd and the reference current ramp from zero while the logic is held in reset,
@@ -213,7 +204,7 @@ proc step_powerup {} {
     set first [dict get [lindex $reads 0] vod]
     set fourth [dict get [lindex $reads 3] vod]
     set difference [measure::lag_pct_fs $first $fourth]
-    write_figures [file join $::out powerup.txt] [dict create \
+    write_step [file join $::out powerup.txt] [dict create \
         ramp_us [format %.2f [expr {$powerup_ramp * 1e6}]] \
         reset_released_us [format %.3f [expr {$column::t_reset * 1e6}]] \
         vod_first_v [format %.5f $first] vod_fourth_v [format %.5f $fourth] \

@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl production.tcl]
 source [file join $here .. tcl plot.tcl]
+source [file join $here .. tcl steps.tcl]
 
 set root [file dirname $here]
 set dir [file join $root build demo]
@@ -13,16 +14,6 @@ if {![info exists env(PDK_ROOT)]} {
     exit 1
 }
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-
-# CPU seconds of this process and of the ngspice runs that it has waited for
-proc cpu_seconds {} {
-    set channel [open /proc/self/stat]
-    set text [read $channel]
-    close $channel
-    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
 
 # Load the kit's compact models the way its own spiceinit does
 set channel [open [file join $dir .spiceinit] w]

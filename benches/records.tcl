@@ -5,6 +5,7 @@ source [file join $root tcl production.tcl]
 source [file join $root tcl blocks.tcl]
 source [file join $root tcl corners.tcl]
 source [file join $root tcl records.tcl]
+source [file join $root tcl steps.tcl]
 
 cd $root
 set out [file join $root build records]
@@ -19,31 +20,6 @@ set column_swing 1.0
 set fullscale 2.0
 set draw_seed 20231
 set trim_conditions [dict create supply 3.3 logic 1.2 temp 27.0]
-
-# Report a step's progress
-proc say {text} {
-    puts $text
-    flush stdout
-}
-
-# Write name = value lines
-proc write_figures {file figures} {
-    set channel [open $file w]
-    dict for {name value} $figures {
-        puts $channel "$name = $value"
-    }
-    close $channel
-}
-
-# CPU seconds of this process and of the children that it has waited for
-proc cpu_seconds {} {
-    set channel [open /proc/self/stat]
-    set text [read $channel]
-    close $channel
-    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
 
 # Parameter file of a corner at the trim condition or at the corner
 proc parameter_file {corner condition} {

@@ -74,7 +74,7 @@ make characterise  # the datasheet's runs: dark level against integration time, 
 
 `.ci/run` runs `./setup.sh` and then `make check`. `make layout` draws the core into build/gds/cds_core.gds, `make rules` measures LU.b and the wide-line spacing on it, and `make layout-picture` writes doc/cds_core_layout.png. `make pdm` re-sizes the OTA by the potential distribution method and rewrites pdm/ota_sizes.spice. `tclsh tcl/datasheet_plots.tcl build/signoff/column/spec` writes the datasheet's INL, settling and noise plots from a signoff run of signoff/column.toml.
 
-![Two reads at tt](doc/column_read.png)
+![Two reads at tt, code 7 found by the production trim, extracted core (make demo on commit 0c52cf8)](doc/column_read.png)
 
 ## CPU time
 
@@ -107,7 +107,7 @@ Each make target took this long on 8 cores, on a fresh clone with an empty HOME:
 | `make rules` | 1.2 s | 1.2 s |
 | `make test` | 20 s | 15 s |
 | `make pdm` | 6 s | 6 s |
-| `make demo` | DEMO_TIME | DEMO_CPU |
+| `make demo` (after `./setup.sh`) | 3 min 1 s | 3 min 0 s |
 | `make records` | RECORDS_TIME | RECORDS_CPU |
 | `make curves` (CURVES_JOBS=4) | CURVES_TIME | CURVES_CPU |
 | `make characterise` | 18 min 51 s | 30 min |
