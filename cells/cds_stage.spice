@@ -12,8 +12,8 @@ xcs_sig inp sig cap_cmim w=36.46u l=36.46u
 xcs_rst inn rst cap_cmim w=36.46u l=36.46u
 
 * column plates to the sampling reference at clr, shorted together in amp
-* vsample sits 0.2 to 0.3 V above the reset level of the column, so shs and shr start the line near
-* where it settles. With az closed both plates of each Cs meet on vsample, so the clear empties Cs
+* vsample sits 0.05 V (tt) to 0.26 V (ss_3v0_85c) above the reset level of the column, so shs and shr
+* start the line near where it settles. With az closed both plates of each Cs meet on vsample, so the clear empties Cs
 * without drawing a net charge from the reference.
 xclr_sig sig vsample clr clr_b vdd vss tgate
 xclr_rst rst vsample clr clr_b vdd vss tgate
