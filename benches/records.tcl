@@ -49,8 +49,13 @@ proc step_noise {} {
     if {[catch {exec signoff sim signoff/column.toml noise --corner tt -j 1 --out $sim >& $log} message]} {
         error "signoff sim of noise at tt failed ($message; see $log)"
     }
-    set values [measure::read_log [needed [file join $sim spec noise tt run.log]] \
-        {read_noise_uv noise_ktc_cs_uv}]
+    set printed [measure::read_log [needed [file join $sim spec noise tt run.log]] \
+        {read_noise_uv noise_ktc_signal_uv noise_ktc_reset_uv}]
+
+    # The bench gives the kT/Cs of each sample, and the model draws both
+    set values [dict create read_noise_uv [dict get $printed read_noise_uv] \
+        noise_ktc_cs_uv [format %.3f [expr {hypot([dict get $printed noise_ktc_signal_uv], \
+            [dict get $printed noise_ktc_reset_uv])}]]]
     write_figures [file join $out noise.txt] $values
     dict for {name value} $values { say "records: $name = $value" }
     return $values

@@ -300,7 +300,7 @@ The production procedure (tcl/production.tcl) runs once per die at 3.3 V and 27 
 
 .. image:: gain_vs_code.png
 
-The curves come from benches/curves.tcl (`make curves`) on commit 1b4c60e: every code at each corner, read in one session a corner (a primer, then a spacer, a dark and a bright read a code) on a die without mismatch, with the extracted core. The gain at code 0 lies 4.22 % (ss_3v0_85c) to 4.26 % (tt) above 2.000 and the gain at code 15 4.45 % (ss_3v0_m20c) to 4.60 % (ff_3v6_m20c) below it. Code 7 reads -0.028 % at tt, -0.002 % at ss_3v0_m20c, -0.034 % at ss_3v0_85c and -0.081 % at ff_3v6_m20c, and one code near it moves the gain by 0.56 to 0.57 %.
+The curves come from benches/curves.tcl (`make curves` with CURVES_JOBS=4) on commit 0c52cf8, after the CI run: every code at each corner, read in one session a corner (a primer, then a spacer, a dark and a bright read a code) on a die without mismatch, with the extracted core. The gain at code 0 lies 4.23 % (ss_3v0_85c) to 4.27 % (tt) above 2.000 and the gain at code 15 4.45 % (ss_3v0_m20c) to 4.58 % (ff_3v6_m20c) below it. Code 7 reads -0.027 % at tt, -0.004 % at ss_3v0_m20c, -0.026 % at ss_3v0_85c and -0.076 % at ff_3v6_m20c, and one code near it moves the gain by 0.56 to 0.59 %.
 
 At a fixed code the gain moves little, so the held-gain error of a die is mostly where its code lands in its step, plus its capacitor mismatch. On commit 13bd787 the gain bench with ``--samples 0`` trimmed the nominal die to code 7 at every corner and held it at -0.028 % (tt), -0.003 % (ss_3v0_m20c), -0.039 % (ss_3v0_85c) and -0.080 % (ff_3v6_m20c). With ``--samples 4`` at tt and ff_3v6_m20c, every mismatch die also trimmed to code 7, and the largest held error was 0.064 % at tt and 0.114 % at ff_3v6_m20c. At 3.3 V and 27 C it trimmed the fast process to code 7 at -0.105 % and the slow process to code 7 at +0.020 %, and at the crossings it held code 7 at -0.126 % (ff, 3.0 V and 85 C) and +0.049 % (ss, 3.6 V and -20 C), as doc/crossings.rst records. The process thus moves the gain at code 7 by about 0.13 %, and the supply and the temperature by up to 0.08 % (ss from 3.6 V and -20 C to 3.0 V and 85 C). To move the gain at code 7, change Cf0. Each fF added to the Cf0 of a side lowers the gain by 0.100 %, which is the change that the trim bench at tt measured between the 12.60 um squares and the 12.57 um pieces (-2.28 fF, +0.227 %). A 10 nm change of the pieces' length moves Cf0 by 0.76 fF, about 0.076 % of gain. A change of dC moves the gain at code 7 by seven times as much per fF (0.70 %) and changes the step as well.
 
@@ -417,7 +417,7 @@ The drawn core is flat in the extracted netlist, so its devices keep no names. T
      - 268.0
      - 247.9
 
-The sampling switches themselves give 44.0 uV for both samples in .noise at tt, which the kT/Cs terms stand for. The photodiode's shot noise (42.3 uV at tt) is signal noise and is left out. The largest terms are the OTA in amp and the sink bias. The stage filters the sink bias with 30 kohm of rhigh and 5 pF of cap_cmim between the core's vbn_col pin and the sink, which takes the sink bias term from 217 to 147 uV at tt and the estimate from 302.8 to 255.7 uV, within the 300 uV stretch figure. Larger resistors filtered more but carried the kick of the sink's gate charge into the next read (doc/failures: the sink bias filter and the inl lag), and an overloaded read let the column line fall to 0 V and kick the filtered gate, so col_sink clamps the line near 0.3 V in an overload (doc/failures: overload and the filtered sink bias). The kit's rhigh makes noise in .noise: a 1.30 Mohm rhigh gave 4kTR at 1 Hz at tt. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against 64.4 uV from the bench for both samples (`make records` before these changes).
+The sampling switches themselves give 44.0 uV for both samples in .noise at tt, which the kT/Cs terms stand for. The photodiode's shot noise (42.3 uV at tt) is signal noise and is left out. The largest terms are the OTA in amp and the sink bias. The stage filters the sink bias with 30 kohm of rhigh and 5 pF of cap_cmim between the core's vbn_col pin and the sink, which takes the sink bias term from 217 to 147 uV at tt and the estimate from 302.8 to 255.7 uV, within the 300 uV stretch figure. Larger resistors filtered more but carried the kick of the sink's gate charge into the next read (doc/failures: the sink bias filter and the inl lag), and an overloaded read let the column line fall to 0 V and kick the filtered gate, so col_sink clamps the line near 0.3 V in an overload (doc/failures: overload and the filtered sink bias). The kit's rhigh makes noise in .noise: a 1.30 Mohm rhigh gave 4kTR at 1 Hz at tt. The model's own kT/C draw over 1024 dark reads gave 65.8 uV rms against 64.4 uV from the bench for both samples (`make records` on commit 0c52cf8).
 
 Offset and gain spread
 ----------------------
@@ -426,7 +426,7 @@ The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf)
 
 .. image:: mc_gain.png
 
-`make records` trims 1024 model columns at each corner. Each column draws the kit's cap_cmim mismatch (1 % over the square root of the area in um2) for both Cs, the four Cf0 pieces and every code unit of both sides, and an OTA offset from the sigma of 32 seeds of the extracted core at tt (3.00 mV). Each is trimmed at 3.3 V and 27 C with the compiled search on reads with kT/C noise and held at the corner.
+`make records` trims 1024 model columns at each corner. Each column draws the kit's cap_cmim mismatch (1 % over the square root of the area in um2) for both Cs, the four Cf0 pieces and every code unit of both sides, and an OTA offset from the sigma of 32 seeds of the extracted core at tt (3.00 mV). Each is trimmed at 3.3 V and 27 C with the compiled search on reads with kT/C noise and held at the corner. The figures come from `make records` on commit 0c52cf8, after the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -437,32 +437,32 @@ The OTA offset is not stored, so Vod carries a fixed offset of about (1 + Cs/Cf)
      - ss_3v0_85c
      - ff_3v6_m20c
    * - gain error at the nominal code, mean / sigma
-     - -0.244 / 0.034 %
-     - -0.197 / 0.032 %
-     - -0.197 / 0.032 %
-     - +0.273 / 0.037 %
+     - -0.016 / 0.034 %
+     - +0.032 / 0.032 %
+     - +0.032 / 0.032 %
+     - -0.086 / 0.036 %
    * - held after trim, mean / sigma
-     - -0.192 / 0.149 %
-     - -0.218 / 0.038 %
-     - -0.254 / 0.038 %
-     - +0.115 / 0.245 %
+     - -0.016 / 0.034 %
+     - +0.003 / 0.032 %
+     - -0.021 / 0.032 %
+     - -0.065 / 0.036 %
    * - held after trim, worst
-     - +0.308 %
-     - -0.312 %
-     - -0.348 %
-     - +0.329 %
+     - -0.127 %
+     - +0.110 %
+     - -0.126 %
+     - -0.184 %
    * - columns with trim_range
      - 0
      - 0
      - 0
      - 0
    * - output offset sigma, worst
-     - 8.86, -29.3 mV
      - 8.87, -29.3 mV
+     - 8.88, -29.3 mV
+     - 8.88, -29.3 mV
      - 8.87, -29.3 mV
-     - 8.88, -29.4 mV
 
-The capacitor mismatch alone spreads the gain by about 0.035 %. After trim the spread is set by the half step, because the columns split between two codes (91 of 1024 went to code 6 at tt and 709 at ff), and every column stays within 0.35 % of 2.000. The model's offset holds only the core's input offset, so its 8.9 mV sigma is below the gain bench's, whose dies also carry the mismatch of the switches and the reference buffer.
+The capacitor mismatch alone spreads the gain by about 0.035 %. With code 7 centred on 2.000 every one of the 1024 columns trims to code 7 at every corner, so the held spread is the capacitor mismatch itself, and every column stays within 0.19 % of 2.000. The model's offset holds only the core's input offset, so its 8.9 mV sigma is below the gain bench's, whose dies also carry the mismatch of the switches and the reference buffer.
 
 Power
 -----

@@ -108,13 +108,13 @@ Each make target took this long on 8 cores, on a fresh clone with an empty HOME:
 | `make test` | 20 s | 15 s |
 | `make pdm` | 6 s | 6 s |
 | `make demo` (after `./setup.sh`) | 3 min 1 s | 3 min 0 s |
-| `make records` | RECORDS_TIME | RECORDS_CPU |
-| `make curves` (CURVES_JOBS=4) | CURVES_TIME | CURVES_CPU |
+| `make records` | 10 min 44 s | 16 min |
+| `make curves` (CURVES_JOBS=4) | 15 min 18 s | 37 min |
 | `make characterise` | 18 min 51 s | 30 min |
 | `make flow` | 1 min 24 s | 1 min 23 s |
 | `make check` (`.ci/run`) | 20 min 12 s | 130 min |
 
-The short targets, flow and an earlier records run were timed while other work shared the machine. make characterise ran beside other simulations, and the demo, records and curves rows come from runs on commit 0c52cf8 made at the same time as each other, after the CI run.
+The short targets and flow were timed while other work shared the machine, and make characterise ran beside other simulations. The demo, records and curves rows come from runs on commit 0c52cf8 made at the same time as each other, after the CI run. That records run stopped at its noise step, which read a figure that the noise bench no longer prints (doc/failures/records_noise_figure.rst); with the step mended, its rerun of the steps that had not run took 7 s and ended with status 0, and the row gives both runs together.
 
 ## Project
 
