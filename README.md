@@ -36,7 +36,9 @@ okacolumn is a trimmed correlated-double-sampling pixel column for an image-sens
 
 The figures come from one CI run, `.ci/run` on a fresh clone of commit 0c52cf8 with an empty HOME, which ran `signoff run signoff/cds_core.toml` and `signoff run signoff/column.toml`. Both ended SIGNOFF PASS, with 24 of 24 rows met in signoff/column.toml and 5 of 5 in signoff/cds_core.toml, and signoff/pending lists nothing. The limits are the specification's. In every whole-column bench the drawn core (ota, cmfb, bias_gen and both cf_trim arrays) is simulated from the netlist that signoff extracts from its layout, and the pixel, the column sink, the switches, the references, the reference buffer, the sink bias filter and the drivers from their schematics with estimated plate and wiring capacitance. ota_ac and cmfb_range in signoff/column.toml use the schematic OTA, CMFB and bias generator, and ota_ac in signoff/cds_core.toml the extracted core alone. The read noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise analysis. The column settling is judged at five or more time constants of the column line after the switch that loaded it (71 to 84 ns, 7.6 to 12.3 time constants in that run).
 
-In the same run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc).
+A second CI run, on a fresh clone of commit 6e62719 (documents, plots, the records' noise step and a helper file of the long runs changed since), ended SIGNOFF PASS on both configurations with the same figures to the last digit, in 19 min 9 s of wall time and 121 min of CPU.
+
+In the first run the kit's DRC found no error on the core and LVS matched, and every planted fault failed the check that it aims at: an OTA cascode bias slip (ota_dc_gain), a trim unit drawn at the wrong size (trim_span_down), pre held a clock into amp (logic_bench) and a substrate-tie strip left out (drc).
 
 ## Design
 
