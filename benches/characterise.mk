@@ -16,13 +16,8 @@ characterise: all layout
 characterise-runs: $(addprefix $(CHARACTERISE)/,dark_tt.txt dark_ss_3v0_85c.txt iref_0.9.txt iref_1.0.txt \
 	iref_1.1.txt supply.txt powerup.txt lag_tt.txt lag_ss_3v0_85c.txt power.txt)
 
-# Run a step into its log, and show the log's end when it fails
-define characterise_step
-	@mkdir -p $(CHARACTERISE)/logs
-	@echo "characterise: $(1)"
-	@$(CHARACTERISE_STEP) $(1) > $(CHARACTERISE)/logs/$(subst $(RECORD_SPACE),_,$(1)).log 2>&1 \
-	  || { tail -n 5 $(CHARACTERISE)/logs/$(subst $(RECORD_SPACE),_,$(1)).log; exit 1; }
-endef
+# Run a step into its log, as the long records do
+characterise_step = $(call logged_step,characterise,$(CHARACTERISE_STEP),$(CHARACTERISE),$(1))
 
 # The corner netlists come from the rules of the long records, one signoff run at a time
 $(CHARACTERISE)/%_tt.txt: build/corners/tt/header.spice $(CHARACTERISE_SOURCES)

@@ -20,13 +20,15 @@ records: all layout
 
 records-runs: doc/mc_gain.png $(RECORDS)/ramp_inl.png $(RECORDS)/ktc.txt
 
-# Run a step into its log, and show the log's end when it fails
-define record_step
-	@mkdir -p $(RECORDS)/logs
-	@echo "records: $(1)"
-	@$(RECORD_STEP) $(1) > $(RECORDS)/logs/$(subst $(RECORD_SPACE),_,$(1)).log 2>&1 \
-	  || { tail -n 5 $(RECORDS)/logs/$(subst $(RECORD_SPACE),_,$(1)).log; exit 1; }
+# Run a step of a long run into its folder's log, and show the log's end when it fails
+# (1 name of the run, 2 its script, 3 its folder, 4 the step and its arguments)
+define logged_step
+	@mkdir -p $(3)/logs
+	@echo "$(1): $(4)"
+	@$(2) $(4) > $(3)/logs/$(subst $(RECORD_SPACE),_,$(4)).log 2>&1 \
+	  || { tail -n 5 $(3)/logs/$(subst $(RECORD_SPACE),_,$(4)).log; exit 1; }
 endef
+record_step = $(call logged_step,records,$(RECORD_STEP),$(RECORDS),$(1))
 
 # signoff empties its folders and runs its own extraction, so its runs follow one another:
 # the corners in turn, then the noise bench
